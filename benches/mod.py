@@ -1,0 +1,144 @@
+"""mod: the whole Mimbit macro, all transistors, converts +0.25 V and -0.25 V DC.
+
+A command bench of signoff: it writes one ngspice deck per input into
+$SIGNOFF_DIR, each holding $SIGNOFF_HEADER (models and corner), the cells of
+$SIGNOFF_NETLIST and the parents int1, int2 and mimbit, runs the two decks
+in parallel (one ngspice thread each), and prints
+
+    err_pct_fs = N      the worse conversion error of the two, % of FS
+
+with the error of each input and the READY time beside it. The macro starts
+in power-down; PD falls at 2 us; after READY the first 200 bits are kept,
+and their sinc2 average (benches/modmeas.py) is the converted value.
+
+Sources: inputs through 1 kOhm per side, references and VCM through
+100 Ohm, CLK (2.56 MHz) and PD through 50 Ohm with 1 ns edges.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import modmeas  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 2.56e6
+DELAY = 10e-9           # first CLK rising edge
+PD_RELEASE = 2e-6
+INPUTS = {"pos": 0.25, "neg": -0.25}
+PARENTS = ["spice/int1.spice", "spice/int2.spice", "spice/mimbit.spice"]
+ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*singular matrix.*|fatal.*)$")
+
+
+def parents_text():
+    """The parent subcircuits, without their .include lines: the cells come from signoff's netlist."""
+    kept = []
+    for name in PARENTS:
+        text = (ROOT / name).read_text()
+        kept.append(f"* ---- {name} ----")
+        kept += [line for line in text.splitlines() if not re.match(r"(?i)\s*\.inc", line)]
+    return "\n".join(kept) + "\n"
+
+
+def end_time():
+    # 2 synchroniser cycles and N_WAKE = 24 before READY, 200 bits after it, and margin
+    return PD_RELEASE + (2 + 24 + 2 + modmeas.CYCLES + 6) * PERIOD
+
+
+def deck(vin, header, netlist, parents, out):
+    t_end = end_time()
+    return f"""* mod: whole macro converting {vin:+g} V
+.include "{header}"
+.include "{netlist}"
+.include "{parents}"
+.options interp
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vddd}}
+Vinp inp_s 0 {0.6 + vin / 2}
+Rinp inp_s inp 1k
+Vinn inn_s 0 {0.6 - vin / 2}
+Rinn inn_s inn 1k
+Vrefp vrefp_s 0 0.85
+Rrefp vrefp_s vrefp 100
+Vrefn vrefn_s 0 0.35
+Rrefn vrefn_s vrefn 100
+Vvcm vcm_s 0 0.6
+Rvcm vcm_s vcm 100
+Vclk clk_s 0 PULSE(0 {{vddd}} {DELAY} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})
+Rclk clk_s clk 50
+Vpd pd_s 0 PWL(0 {{vddd}} {PD_RELEASE} {{vddd}} {PD_RELEASE + 1e-9} 0)
+Rpd pd_s pd 50
+Xdut vdda vddd 0 inp inn vrefp vrefn vcm clk pd dout ready mimbit
+* pin loads of the next stage (a digital filter's input and wiring)
+Cdout dout 0 20f
+Cready ready 0 20f
+.tran 2n {t_end}
+.control
+save v(dout) v(ready) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+run
+wrdata {out} v(dout) v(ready) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.endc
+.end
+"""
+
+
+def read_waves(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise modmeas.MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != 12:
+        raise modmeas.MeasureError(f"{path}: {data.shape[1]} columns, 12 expected")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5] - data[:, 7], data[:, 9] - data[:, 11]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    parents = folder / "parents.spice"
+    parents.write_text(parents_text())
+    runs = {}
+    for name, vin in INPUTS.items():
+        (folder / f"mod_{name}.sp").write_text(deck(vin, header, netlist, parents, folder / f"mod_{name}.txt"))
+        log = open(folder / f"mod_{name}.log", "w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", f"mod_{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
+    failed = []
+    for name, (process, log) in runs.items():
+        code = process.wait()
+        log.close()
+        text = (folder / f"mod_{name}.log").read_text(errors="replace")
+        if code or ERRORS.search(text):
+            found = ERRORS.search(text)
+            failed.append(f"ngspice failed on the {name} input (exit {code}): {found[1].strip() if found else 'see its log'}")
+    if failed:
+        raise modmeas.MeasureError("; ".join(failed))
+    samples = DELAY + PERIOD / 2 - 5e-9 + PERIOD * np.arange(int(end_time() / PERIOD))
+    errors = {}
+    for name, vin in INPUTS.items():
+        times, dout, ready, y1, y2 = read_waves(folder / f"mod_{name}.txt")
+        usable = samples[samples < times[-1]]
+        bits, first = modmeas.bits_after_ready(times, dout, ready, usable, vddd)
+        average = modmeas.sinc2_average(bits)
+        errors[name] = modmeas.error_pct_fs(average, vin)
+        after = times >= usable[first]
+        print(f"vin_{name}_v = {vin}")
+        print(f"avg_{name}_v = {average:.6f}")
+        print(f"err_{name}_pct_fs = {errors[name]:.4f}")
+        print(f"ready_{name}_us = {(usable[first] - PD_RELEASE) * 1e6:.3f}")
+        print(f"ones_{name} = {bits[:modmeas.CYCLES].mean():.4f}")
+        print(f"y1_peak_{name}_v = {np.max(np.abs(y1[after])):.4f}")
+        print(f"y2_peak_{name}_v = {np.max(np.abs(y2[after])):.4f}")
+    print(f"err_pct_fs = {abs(modmeas.worst(errors)):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (modmeas.MeasureError, KeyError) as error:
+        sys.exit(f"mod: {error}")
