@@ -1,4 +1,4 @@
-* ota2 bench: DC gain over the state swing, differential loop phase margin at the p2 feedback factor and load, CMFB loop phase margin
+* ota2 bench: DC gain over the y2 swing, differential loop phase margin at int2's p2 feedback factor and load, CMFB loop phase margin
 *
 * Prints (name = number): vocm_err_mv, gain_db, gain0_db, ugf_mhz, pm_deg, cm_ugf_mhz, cm_pm_deg, idd_ua.
 * No figure is printed unless the output common mode at the operating point is within 5 mV of VCM.
@@ -15,12 +15,13 @@
 *   xg  DC gain: ideal differential DC feedback (bench) that holds the inputs at vcmi and
 *       sets the differential output to v(vdn). gain0_db = |v(out)/v(in)| at 100 Hz at zero
 *       output; gain_db = the least dVout/dVin over 0.0425 V steps of a DC sweep of the
-*       differential output from -0.34 to +0.34 V (int2 sees y2 within +-0.25 V; the sweep covers the y1 range of ota1, +-0.34 V for
-*       a -6 dBFS tone), with tolerances tightened to 1e-6 relative and 10 nV for that sweep.
+*       differential output from -0.34 to +0.34 V (y2 stays within +-0.25 V, architecture;
+*       the same span as ota1's bench is kept), with tolerances tightened to 1e-6 relative and 10 nV for that sweep.
 *   xt  differential loop gain with Tian's double injection (voltage, then current) at the OTA
-*       inputs, in the integration-phase network: Ci2 = 1 pF from each output to its summing
-*       node, Cs2y + Cs2r = 0.75 pF from the summing node to the reference through 100 Ohm, wire and
-*       switch loads. The summing nodes get their DC through 100 MOhm from an ideal
+*       inputs, in int2's integration-phase network: Ci2 = 1 pF from each output to its summing
+*       node; Cs2y = 0.5 pF (bottom plates shorted across in p2) and Cs2r = 0.25 pF (to the
+*       reference through 100 Ohm) from the summing node; the comparator's input and wiring
+*       at each output. The summing nodes get their DC through 100 MOhm from an ideal
 *       differential servo (no effect above a few kHz).
 *       The CM loop is broken at the CMFB control node (xt.cmc) by two current injections
 *       on the same instance: into the node (A = v(ocm)/v(cmc), the forward ratio) and into
@@ -76,8 +77,8 @@ Bgn gxn 0 V = {vcmi} + 0.5*(v(goutp) - v(goutn) - v(vdn))
 Vsgn gxn ginn dc 0 ac 0.5
 Bgp gxp 0 V = {vcmi} - 0.5*(v(goutp) - v(goutn) - v(vdn))
 Vsgp gxp ginp dc 0 ac -0.5
-Cwgp goutp 0 100f
-Cwgn goutn 0 100f
+Cwgp goutp 0 50f
+Cwgn goutn 0 50f
 
 * ---- xt: differential loop gain (Tian) in the p2 network ----
 * xt has a supply of its own so that its current can be printed
@@ -85,16 +86,22 @@ Vddt vdda_t 0 {vdd}
 Iibt vdda ibt 5u
 xt vdda_t vss tinp tinn toutp toutn vcm ibt p1 p2 pdb ota2
 Rht xt.cmc hold 1G
-* Ci2 (4 units) and Cs2y + Cs2r (3 units) of 250 fF cap_cmim, top plate to the summing node
+* Ci2 (4 units), Cs2y (2 units) and Cs2r (1 unit) of 250 fF cap_cmim, top plate to the
+* summing node; in p2 the Cs2y bottom plates are shorted across (node tyb), Cs2r's go to the
+* reference
 xcitp tsump toutp cap_cmim w=12.86u l=12.86u m=4
 xcitn tsumn toutn cap_cmim w=12.86u l=12.86u m=4
-xcstp tsump trefp cap_cmim w=12.86u l=12.86u m=3
-xcstn tsumn trefn cap_cmim w=12.86u l=12.86u m=3
-* wire and switch loads (estimate: sc2 switch junctions and about 100 um of metal per net)
+xcsyp tsump tyb cap_cmim w=12.86u l=12.86u m=2
+xcsyn tsumn tyb cap_cmim w=12.86u l=12.86u m=2
+Rtyb tyb ref_s 1MEG
+xcstp tsump trefp cap_cmim w=12.86u l=12.86u m=1
+xcstn tsumn trefn cap_cmim w=12.86u l=12.86u m=1
+* wire and switch loads (estimate: sc2 switch junctions and about 100 um of metal per net;
+* at each output the comparator's input, about 10 fF, and 50 um of metal)
 Cstp tsump 0 20f
 Cstn tsumn 0 20f
-Cwtp toutp 0 100f
-Cwtn toutn 0 100f
+Cwtp toutp 0 50f
+Cwtn toutn 0 50f
 * DC of the summing nodes: 100 MOhm from an ideal differential servo that holds the inputs
 * at vcmi and the differential output near zero (pole near 200 Hz, far below the crossover)
 Btdp tdp 0 V = {vcmi} + 0.5*(v(toutp) - v(toutn))
