@@ -33,7 +33,7 @@ build/seq/seq.spice: rtl/seq.sv rtl/seq.ys tools/json2spice.py
 sizing-tables:
 	$(PYTHON) -m sizing.tables
 
-sizing:
+sizing:  # writes spice/ota1.spice from the committed tables
 	$(PYTHON) -m sizing.fom
 
 # ---- the main job: conversion at the typical corner ----

@@ -11,8 +11,9 @@ with the error of each input and the READY time beside it. The macro starts
 in power-down; PD falls at 2 us; after READY the first 200 bits are kept,
 and their sinc2 average (benches/modmeas.py) is the converted value.
 
-Sources: inputs through 1 kOhm per side, references and VCM through
-100 Ohm, CLK (2.56 MHz) and PD through 50 Ohm with 1 ns edges.
+Sources: inputs through 1 kOhm per side with 0.5 pF at each pin,
+references and VCM through 100 Ohm with 2 pF, CLK (2.56 MHz) and PD
+through 50 Ohm with 1 ns edges and 50 fF.
 """
 
 import os
@@ -31,6 +32,10 @@ PERIOD = 1 / 2.56e6
 DELAY = 10e-9           # first CLK rising edge
 PD_RELEASE = 2e-6
 INPUTS = {"pos": 0.25, "neg": -0.25}
+# The sources' own capacitance at the macro's pins: the routing from the
+# input pads (INP, INN), the local decoupling of the reference and VCM
+# buffers (VREFP, VREFN, VCM) and the routing of the digital inputs.
+C_IN, C_REF, C_PIN = "0.5p", "2p", "50f"
 PARENTS = ["spice/int1.spice", "spice/int2.spice", "spice/mimbit.spice"]
 ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*singular matrix.*|fatal.*)$")
 
@@ -57,27 +62,38 @@ def deck(vin, header, netlist, parents, out):
 .include "{netlist}"
 .include "{parents}"
 .options interp
+* conversion runs: relative tolerance 1e-4 (the standard cells of seq miscount at
+* 1e-3 and 2e-4: docs/failures.md), truncation-error factor 20, KLU, steps up to
+* 20 ns between the clock edges (the clock edges are breakpoints)
+.option reltol=1e-4 klu trtol=20
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
 Vinp inp_s 0 {0.6 + vin / 2}
 Rinp inp_s inp 1k
+Cinp inp 0 {C_IN}
 Vinn inn_s 0 {0.6 - vin / 2}
 Rinn inn_s inn 1k
+Cinn inn 0 {C_IN}
 Vrefp vrefp_s 0 0.85
 Rrefp vrefp_s vrefp 100
+Crefp vrefp 0 {C_REF}
 Vrefn vrefn_s 0 0.35
 Rrefn vrefn_s vrefn 100
+Crefn vrefn 0 {C_REF}
 Vvcm vcm_s 0 0.6
 Rvcm vcm_s vcm 100
+Cvcm vcm 0 {C_REF}
 Vclk clk_s 0 PULSE(0 {{vddd}} {DELAY} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})
 Rclk clk_s clk 50
+Cclk clk 0 {C_PIN}
 Vpd pd_s 0 PWL(0 {{vddd}} {PD_RELEASE} {{vddd}} {PD_RELEASE + 1e-9} 0)
 Rpd pd_s pd 50
+Cpd pd 0 {C_PIN}
 Xdut vdda vddd 0 inp inn vrefp vrefn vcm clk pd dout ready mimbit
 * pin loads of the next stage (a digital filter's input and wiring)
 Cdout dout 0 20f
 Cready ready 0 20f
-.tran 2n {t_end}
+.tran 2n {t_end} 0 20n
 .control
 save v(dout) v(ready) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 run

@@ -7,8 +7,10 @@
 *   active_ma  VDDA + VDDD current while converting, 10 cycles after READY
 *   pd_ua      VDDA current after 1 ms of power-down entered from conversion
 *              with the clock stopped; no value unless it has stopped moving
-* Sources: inputs 1 kOhm per side, references and VCM 100 Ohm, CLK and PD
-* 50 Ohm with 1 ns edges.
+* Sources: inputs 1 kOhm per side with 0.5 pF at each pin, references and
+* VCM 100 Ohm with 2 pF (their buffers' decoupling), CLK and PD 50 Ohm with
+* 1 ns edges and 50 fF. The bias current is read as the drain current of
+* ib1's output device in the bias block (xo1c).
 .include spice/mimbit.spice
 
 .param tper=390.625n
@@ -23,29 +25,40 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vinp inp_s 0 0.725
 Rinp inp_s inp 1k
+Cinp inp 0 0.5p
 Vinn inn_s 0 0.475
 Rinn inn_s inn 1k
+Cinn inn 0 0.5p
 Vrefp vrefp_s 0 0.85
 Rrefp vrefp_s vrefp 100
+Crefp vrefp 0 2p
 Vrefn vrefn_s 0 0.35
 Rrefn vrefn_s vrefn 100
+Crefn vrefn 0 2p
 Vvcm vcm_s 0 0.6
 Rvcm vcm_s vcm 100
+Cvcm vcm 0 2p
 * CLK: a 2.56 MHz pulse train, gated off (while low) from tstop to tstart2
 Vck ck 0 PULSE(0 1 10n 1n 1n {tper/2-1n} {tper})
 Vgate gate 0 PWL(0 1 {tstop} 1 {tstop+1n} 0 {tstart2} 0 {tstart2+1n} 1)
 Bclk clk_s 0 V = {vddd} * v(ck) * v(gate)
 Rclk clk_s clk 50
+Cclk clk 0 50f
 * PD: high, released at trel1, high again at tpd (clock already stopped), released at trel2
 Vpd pd_s 0 PWL(0 {vddd} {trel1} {vddd} {trel1+1n} 0 {tpd} 0 {tpd+1n} {vddd} {trel2} {vddd} {trel2+1n} 0)
 Rpd pd_s pd 50
+Cpd pd 0 50f
 Xdut vdda vddd 0 inp inn vrefp vrefn vcm clk pd dout ready mimbit
 Cdout dout 0 20f
 Cready ready 0 20f
 
-.tran 1n {tend} 0 200n
+* relative tolerance 1e-4, truncation-error factor 20 and KLU, as in the conversion runs;
+* steps up to 100 ns (the clock edges are breakpoints)
+.option reltol=1e-4 klu trtol=20
+.tran 1n {tend} 0 100n
 
 .control
+save all @n.xdut.xbias.xo1c.nsg13_lv_pmos[ids]
 run
 * the same times as the .param lines above, for the control language
 let tper = 390.625e-9
@@ -61,8 +74,8 @@ meas tran t_ready1 when v(ready)=$&vh rise=1
 meas tran t_bit1 when v(clk)=$&vh fall=1 from=$&t_ready1
 let wake1 = (t_bit1 - trel1 - 0.5e-9) * 1e6
 let t_fin1 = tstop - 2e-6
-meas tran ib_bit1 find @ib_probe at=$&t_bit1
-meas tran ib_fin1 avg @ib_probe from=$&t_fin1 to=$&tstop
+meas tran ib_bit1 find @n.xdut.xbias.xo1c.nsg13_lv_pmos[ids] at=$&t_bit1
+meas tran ib_fin1 avg @n.xdut.xbias.xo1c.nsg13_lv_pmos[ids] from=$&t_fin1 to=$&tstop
 meas tran rst_bit1 find v(xdut.rst) at=$&t_bit1
 meas tran scp_bit1 find v(xdut.xint1.sump) at=$&t_bit1
 meas tran scn_bit1 find v(xdut.xint1.sumn) at=$&t_bit1
@@ -106,8 +119,8 @@ meas tran t_ready2 when v(ready)=$&vh rise=1 from=$&tstart2
 meas tran t_bit2 when v(clk)=$&vh fall=1 from=$&t_ready2
 let wake2 = (t_bit2 - trel2 - 0.5e-9) * 1e6
 let t_fin2 = tend - 2e-6
-meas tran ib_bit2 find @ib_probe at=$&t_bit2
-meas tran ib_fin2 avg @ib_probe from=$&t_fin2 to=$&tend
+meas tran ib_bit2 find @n.xdut.xbias.xo1c.nsg13_lv_pmos[ids] at=$&t_bit2
+meas tran ib_fin2 avg @n.xdut.xbias.xo1c.nsg13_lv_pmos[ids] from=$&t_fin2 to=$&tend
 meas tran rst_bit2 find v(xdut.rst) at=$&t_bit2
 let ib_err2 = 100 * abs(ib_bit2 / ib_fin2 - 1)
 echo bias_err2_pct = $&ib_err2
