@@ -8,7 +8,7 @@ in parallel (one ngspice thread each), and prints
     err_pct_fs = N      the worse conversion error of the two, % of FS
 
 with the error of each input and the READY time beside it. The macro starts
-in power-down; PD falls at 2 us; after READY the first 200 bits are kept,
+in power-down; PD falls at 0.5 us; after READY the first 200 bits are kept,
 and their sinc2 average (benches/modmeas.py) is the converted value.
 
 Sources: inputs through 1 kOhm per side with 0.5 pF at each pin,
@@ -18,26 +18,26 @@ through 50 Ohm with 1 ns edges and 50 fF.
 
 import os
 import re
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ladder  # noqa: E402
 import modmeas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 2.56e6
 DELAY = 10e-9           # first CLK rising edge
-PD_RELEASE = 2e-6
+PD_RELEASE = 0.5e-6
 INPUTS = {"pos": 0.25, "neg": -0.25}
 # The sources' own capacitance at the macro's pins: the routing from the
 # input pads (INP, INN), the local decoupling of the reference and VCM
 # buffers (VREFP, VREFN, VCM) and the routing of the digital inputs.
 C_IN, C_REF, C_PIN = "0.5p", "2p", "50f"
 PARENTS = ["spice/int1.spice", "spice/int2.spice", "spice/mimbit.spice"]
-ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*singular matrix.*|fatal.*)$")
 
 
 def parents_text():
@@ -55,7 +55,7 @@ def end_time():
     return PD_RELEASE + (2 + 24 + 2 + modmeas.CYCLES + 6) * PERIOD
 
 
-def deck(vin, header, netlist, parents, out):
+def deck(vin, header, netlist, parents, out, option, factor):
     t_end = end_time()
     return f"""* mod: whole macro converting {vin:+g} V
 .include "{header}"
@@ -63,9 +63,11 @@ def deck(vin, header, netlist, parents, out):
 .include "{parents}"
 .options interp
 * conversion runs: relative tolerance 1e-4 (the standard cells of seq miscount at
-* 1e-3 and 2e-4: docs/failures.md), truncation-error factor 20, KLU, steps up to
-* 20 ns between the clock edges (the clock edges are breakpoints)
-.option reltol=1e-4 klu trtol=20
+* 1e-3 and 2e-4: docs/failures.md), truncation-error factor 20, the default
+* sparse solver (KLU stopped a run: docs/failures.md), steps up to 20 ns
+* between the clock edges (the clock edges are breakpoints); the method and
+* step limit of this attempt come from benches/ladder.py
+{option}
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
 Vinp inp_s 0 {0.6 + vin / 2}
@@ -93,7 +95,7 @@ Xdut vdda vddd 0 inp inn vrefp vrefn vcm clk pd dout ready mimbit
 * pin loads of the next stage (a digital filter's input and wiring)
 Cdout dout 0 20f
 Cready ready 0 20f
-.tran 2n {t_end} 0 20n
+.tran 2n {t_end} 0 {20e-9 * factor:.4g}
 .control
 save v(dout) v(ready) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 run
@@ -119,21 +121,13 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     parents = folder / "parents.spice"
     parents.write_text(parents_text())
-    runs = {}
-    for name, vin in INPUTS.items():
-        (folder / f"mod_{name}.sp").write_text(deck(vin, header, netlist, parents, folder / f"mod_{name}.txt"))
-        log = open(folder / f"mod_{name}.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", f"mod_{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
-    failed = []
-    for name, (process, log) in runs.items():
-        code = process.wait()
-        log.close()
-        text = (folder / f"mod_{name}.log").read_text(errors="replace")
-        if code or ERRORS.search(text):
-            found = ERRORS.search(text)
-            failed.append(f"ngspice failed on the {name} input (exit {code}): {found[1].strip() if found else 'see its log'}")
-    if failed:
-        raise modmeas.MeasureError("; ".join(failed))
+
+    def convert(name):
+        out = folder / f"mod_{name}.txt"
+        return ladder.run(folder, f"mod_{name}", lambda option, factor: deck(INPUTS[name], header, netlist, parents, out, option, factor))
+
+    with ThreadPoolExecutor(len(INPUTS)) as pool:
+        done = dict(zip(INPUTS, pool.map(convert, INPUTS)))
     samples = DELAY + PERIOD / 2 - 5e-9 + PERIOD * np.arange(int(end_time() / PERIOD))
     errors = {}
     for name, vin in INPUTS.items():
@@ -144,6 +138,7 @@ def main():
         errors[name] = modmeas.error_pct_fs(average, vin)
         after = times >= usable[first]
         print(f"vin_{name}_v = {vin}")
+        print(f"attempt_{name} = {done[name][1]}")
         print(f"avg_{name}_v = {average:.6f}")
         print(f"err_{name}_pct_fs = {errors[name]:.4f}")
         print(f"ready_{name}_us = {(usable[first] - PD_RELEASE) * 1e6:.3f}")
@@ -156,5 +151,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (modmeas.MeasureError, KeyError) as error:
+    except (modmeas.MeasureError, ladder.LadderError, KeyError) as error:
         sys.exit(f"mod: {error}")

@@ -7,6 +7,9 @@
 *   active_ma  VDDA + VDDD current while converting, 10 cycles after READY
 *   pd_ua      VDDA current after 1 ms of power-down entered from conversion
 *              with the clock stopped; no value unless it has stopped moving
+* Run by benches/wake.py, which puts the models, cells and parents in place of
+* the .include of spice/mimbit.spice and sets the attempt's method and step
+* limit (benches/ladder.py).
 * Sources: inputs 1 kOhm per side with 0.5 pF at each pin, references and
 * VCM 100 Ohm with 2 pF (their buffers' decoupling), CLK and PD 50 Ohm with
 * 1 ns edges and 50 fF. The bias current is read as the drain current of
@@ -52,9 +55,10 @@ Xdut vdda vddd 0 inp inn vrefp vrefn vcm clk pd dout ready mimbit
 Cdout dout 0 20f
 Cready ready 0 20f
 
-* relative tolerance 1e-4, truncation-error factor 20 and KLU, as in the conversion runs;
+* relative tolerance 1e-4, truncation-error factor 20 and the default sparse
+* solver, as in the conversion runs;
 * steps up to 100 ns (the clock edges are breakpoints)
-.option reltol=1e-4 klu trtol=20
+.option reltol=1e-4 trtol=20
 .tran 1n {tend} 0 100n
 
 .control

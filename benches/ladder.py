@@ -1,0 +1,65 @@
+"""Run an ngspice deck, and run it again with other integration settings
+where ngspice stops with "timestep too small".
+
+Whole-macro transients stop now and then, a fraction of a nanosecond into
+a clock edge, with "timestep too small" at a node of a bench source (inp,
+vrefp, clk). The same deck with another integration method or step limit
+passes that instant (docs/failures.md). The attempts below are tried in
+order, at most once each; any other ngspice error, or the last attempt
+failing, is a failure. The attempt that made the figures is printed.
+"""
+
+import re
+import subprocess
+from pathlib import Path
+
+# (what it is, the .option line, the factor on the step limit)
+ATTEMPTS = [
+    ("gear", ".option reltol=1e-4 trtol=20", 1.0),
+    ("trapezoidal", ".option reltol=1e-4 trtol=20 method=trap", 1.0),
+    ("gear, a quarter of the step limit", ".option reltol=1e-4 trtol=20", 0.25),
+]
+TIMESTEP = re.compile(r"(?i)timestep too small[^\n]*")
+ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*singular matrix.*|fatal.*)$")
+
+
+class LadderError(Exception):
+    pass
+
+
+def run(folder, stem, make_deck):
+    """Run make_deck(option_line, step_factor) in folder until one attempt passes.
+
+    Returns (log text, attempt number from 1). Raises LadderError otherwise.
+    """
+    folder = Path(folder)
+    seen = []
+    for number, (what, option, factor) in enumerate(ATTEMPTS, 1):
+        deck = folder / f"{stem}.sp"
+        log = folder / f"{stem}.log"
+        deck.write_text(make_deck(option, factor))
+        with open(log, "w") as stream:
+            code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT).returncode
+        text = log.read_text(errors="replace")
+        stopped = TIMESTEP.search(text)
+        if stopped:
+            seen.append(f"attempt {number} ({what}): {stopped[0].strip()}")
+            (folder / f"{stem}.attempt{number}.log").write_text(text)
+            continue
+        # "Error: measure ... failed" lines are a measure's own miss, judged by the figures
+        errors = [line for line in ERRORS.findall(text) if "measure" not in line.lower() and "no such vector" not in line.lower()]
+        if code or errors:
+            raise LadderError(f"{stem}: ngspice failed on attempt {number} ({what}), exit {code}: {errors[0].strip() if errors else 'see its log'}")
+        return text, number
+    raise LadderError(f"{stem}: every attempt stopped: " + "; ".join(seen))
+
+
+def scale_step(text, factor):
+    """The deck's .tran line with its step limit (the fourth number) times factor."""
+    def scaled(match):
+        limit = float(re.sub(r"(?i)n$", "e-9", match[2]))
+        return f"{match[1]}{limit * factor:.4g}"
+    out, count = re.subn(r"(?im)^(\.tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)[ \t]*$", scaled, text)
+    if count != 1:
+        raise LadderError("the deck needs one .tran line with a step limit")
+    return out

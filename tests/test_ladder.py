@@ -1,0 +1,65 @@
+"""Tests of the retry ladder for whole-macro runs (benches/ladder.py), with a
+stand-in ngspice on PATH that stops or passes as each case needs."""
+
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ladder  # noqa: E402
+
+
+def fake_ngspice(tmp_path, script):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    tool = bin_dir / "ngspice"
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
+    return {**os.environ, "PATH": f"{bin_dir}:{os.environ['PATH']}"}
+
+
+def deck(option, factor):
+    return f"* t\n{option}\n.tran 2n 1u 0 {20e-9 * factor:.4g}\n.end\n"
+
+
+def test_second_attempt_after_a_timestep_stop(tmp_path, monkeypatch):
+    # the stand-in stops on the gear decks and passes the trapezoidal one
+    env = fake_ngspice(tmp_path, 'if grep -q trap "$2"; then echo "x = 1"; else echo "doAnalyses: TRAN:  Timestep too small; time = 1e-6"; fi\n')
+    monkeypatch.setenv("PATH", env["PATH"])
+    text, number = ladder.run(tmp_path, "d", deck)
+    assert number == 2
+    assert "x = 1" in text
+    assert (tmp_path / "d.attempt1.log").exists()
+
+
+def test_every_attempt_stopping_fails(tmp_path, monkeypatch):
+    env = fake_ngspice(tmp_path, 'echo "Timestep too small; time = 2e-6"\n')
+    monkeypatch.setenv("PATH", env["PATH"])
+    with pytest.raises(ladder.LadderError, match="every attempt"):
+        ladder.run(tmp_path, "d", deck)
+
+
+def test_other_error_is_not_retried(tmp_path, monkeypatch):
+    env = fake_ngspice(tmp_path, 'echo "Error: unknown subckt"; exit 1\n')
+    monkeypatch.setenv("PATH", env["PATH"])
+    with pytest.raises(ladder.LadderError, match="attempt 1"):
+        ladder.run(tmp_path, "d", deck)
+
+
+def test_a_failed_measure_is_no_ngspice_error(tmp_path, monkeypatch):
+    env = fake_ngspice(tmp_path, 'echo "Error: measure  t1  when(WHEN) : out of interval"; echo "y = 2"\n')
+    monkeypatch.setenv("PATH", env["PATH"])
+    text, number = ladder.run(tmp_path, "d", deck)
+    assert number == 1
+
+
+def test_scale_step():
+    assert ladder.scale_step(".tran 2n 90u 0 20n\n", 0.25) == ".tran 2n 90u 0 5e-09\n"
+    assert ladder.scale_step(".tran 1n {tend} 0 100n", 1.0) == ".tran 1n {tend} 0 1e-07"
+    with pytest.raises(ladder.LadderError):
+        ladder.scale_step(".tran 2n 90u\n", 1.0)      # no step limit
+    with pytest.raises(ladder.LadderError):
+        ladder.scale_step("* no analysis\n", 1.0)
