@@ -14,7 +14,7 @@ LIB_TT   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists seq sizing sizing-tables convert pytest signoff test clean
+.PHONY: all netlists seq sizing sizing-tables convert pytest signoff test clean dr10
 
 all: netlists
 
@@ -53,3 +53,7 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# ---- design review DR10 (a recorded run, not part of make test) ----
+dr10: seq
+	bash tests/dr10.sh

@@ -116,3 +116,12 @@ not resolved at that tolerance.
 Fix: the conversion and wake benches run at a relative tolerance of 1e-4.
 The cost is time: a 10.75-cycle whole-macro transient took 74 s at 1e-4
 against 37 s at 1e-3 (DR3, README).
+
+## KLU stopped a conversion run
+
+Seen: with `.option klu` and 0.5 pF on each input pin, the -0.25 V
+conversion stopped at 2.75 us with "timestep too small" at node inp, as the
+input transmission gates closed; the same deck ran on with the default
+sparse solver, or with KLU and no pin capacitance.
+Fix: the conversion and wake benches use the default sparse solver (about
+20% slower in a 10-cycle run).
