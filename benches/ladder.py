@@ -1,12 +1,13 @@
 """Run an ngspice deck, and run it again with other integration settings
 where ngspice stops with "timestep too small".
 
-Whole-macro transients stop now and then, a fraction of a nanosecond into
-a clock edge, with "timestep too small" at a node of a bench source (inp,
-vrefp, clk). The same deck with another integration method or step limit
-passes that instant (docs/failures.md). The attempts below are tried in
-order, at most once each; any other ngspice error, or the last attempt
-failing, is a failure. The attempt that made the figures is printed.
+Whole-macro transients with a PULSE clock stopped at clock edges with
+"timestep too small"; the clock is now a PWL source (benches/clock.py),
+which ran past those instants (docs/failures.md). Should a run still stop
+so, it is run again with another integration method or step limit: the
+attempts below are tried in order, at most once each; any other ngspice
+error, or the last attempt failing, is a failure. The attempt that made the
+figures is printed.
 """
 
 import re

@@ -25,11 +25,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import clock  # noqa: E402
 import ladder  # noqa: E402
 import modmeas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-PERIOD = 1 / 2.56e6
+PERIOD = clock.PERIOD
 DELAY = 10e-9           # first CLK rising edge
 PD_RELEASE = 0.5e-6
 INPUTS = {"pos": 0.25, "neg": -0.25}
@@ -85,7 +86,7 @@ Crefn vrefn 0 {C_REF}
 Vvcm vcm_s 0 0.6
 Rvcm vcm_s vcm 100
 Cvcm vcm 0 {C_REF}
-Vclk clk_s 0 PULSE(0 {{vddd}} {DELAY} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})
+Vclk clk_s 0 {clock.clock_pwl([(0, t_end)], DELAY)}
 Rclk clk_s clk 50
 Cclk clk 0 {C_PIN}
 Vpd pd_s 0 PWL(0 {{vddd}} {PD_RELEASE} {{vddd}} {PD_RELEASE + 1e-9} 0)

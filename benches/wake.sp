@@ -17,6 +17,7 @@
 .include spice/mimbit.spice
 
 .param tper=390.625n
+.param tdel=10n
 .param trel1=2u
 .param tstop=20u
 .param tpd=21u
@@ -41,8 +42,10 @@ Crefn vrefn 0 2p
 Vvcm vcm_s 0 0.6
 Rvcm vcm_s vcm 100
 Cvcm vcm 0 2p
-* CLK: a 2.56 MHz pulse train, gated off (while low) from tstop to tstart2
-Vck ck 0 PULSE(0 1 10n 1n 1n {tper/2-1n} {tper})
+* CLK: a 2.56 MHz pulse train, gated off (while low) from tstop to tstart2;
+* benches/wake.py puts a PWL source with the same edges in place of these
+* three lines (benches/clock.py says why)
+Vck ck 0 PULSE(0 1 {tdel} 1n 1n {tper/2-1n} {tper})
 Vgate gate 0 PWL(0 1 {tstop} 1 {tstop+1n} 0 {tstart2} 0 {tstart2+1n} 1)
 Bclk clk_s 0 V = {vddd} * v(ck) * v(gate)
 Rclk clk_s clk 50

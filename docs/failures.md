@@ -125,3 +125,23 @@ input transmission gates closed; the same deck ran on with the default
 sparse solver, or with KLU and no pin capacitance.
 Fix: the conversion and wake benches use the default sparse solver (about
 20% slower in a 10-cycle run).
+
+## "Timestep too small" at clock edges: the PULSE source
+
+Seen: in the first full sign-off runs, whole-macro transients stopped with
+"timestep too small" (step 2.5e-20 s) a fraction of a nanosecond into a
+CLK edge, naming a node of a bench source (inp, vrefp, clk, pd): the
+conversion at tt at 5.87 us, at ff_hot at 1.18 us, at ss_cold at 12.1 us;
+the wake run at ss_cold and at ff_hot at the same 15.24 us, and at ss_cold
+at 8.21 us with the trapezoidal method and with a quarter of the step
+limit alike. Changing the method, the solver, the tolerances or the pin
+loads moved or hid single stops but did not end them.
+Cause: the same instant at two corners and under three methods points at
+the clock, not the circuit: ngspice's PULSE source finds its next corner by
+dividing the time by the period, and 390.625 ns is no binary number, so the
+next corner sometimes lands a hair after the present time.
+Fix: the benches' clock is a PWL source that lists every edge
+(benches/clock.py). The tt conversion deck that stopped at 5.87 us and the
+ss_cold wake deck that stopped at 8.21 us ran past those instants with it
+(build/me/p/P7.sp, W1.sp by hand). benches/ladder.py stays as a net: a run
+that still stops is run again with another method or step limit.
