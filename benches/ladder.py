@@ -12,6 +12,7 @@ figures is printed.
 
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 # (what it is, the .option line, the factor on the step limit)
@@ -28,19 +29,31 @@ class LadderError(Exception):
     pass
 
 
-def run(folder, stem, make_deck):
+def run(folder, stem, make_deck, stop=None):
     """Run make_deck(option_line, step_factor) in folder until one attempt passes.
 
-    Returns (log text, attempt number from 1). Raises LadderError otherwise.
+    Returns (log text, attempt number from 1). Raises LadderError otherwise,
+    and also as soon as the event stop is set (another run of the same bench
+    has failed, so this one's figures can no longer count).
     """
     folder = Path(folder)
+    stop = stop or threading.Event()
     seen = []
     for number, (what, option, factor) in enumerate(ATTEMPTS, 1):
         deck = folder / f"{stem}.sp"
         log = folder / f"{stem}.log"
         deck.write_text(make_deck(option, factor))
         with open(log, "w") as stream:
-            code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT).returncode
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+            while True:
+                try:
+                    code = process.wait(timeout=5)
+                    break
+                except subprocess.TimeoutExpired:
+                    if stop.is_set():
+                        process.kill()
+                        process.wait()
+                        raise LadderError(f"{stem}: stopped, as another run of the bench failed") from None
         text = log.read_text(errors="replace")
         stopped = TIMESTEP.search(text)
         if stopped:

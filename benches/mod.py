@@ -19,6 +19,7 @@ through 50 Ohm with 1 ns edges and 50 fF.
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -123,9 +124,15 @@ def main():
     parents = folder / "parents.spice"
     parents.write_text(parents_text())
 
+    stop = threading.Event()
+
     def convert(name):
         out = folder / f"mod_{name}.txt"
-        return ladder.run(folder, f"mod_{name}", lambda option, factor: deck(INPUTS[name], header, netlist, parents, out, option, factor))
+        try:
+            return ladder.run(folder, f"mod_{name}", lambda option, factor: deck(INPUTS[name], header, netlist, parents, out, option, factor), stop)
+        except ladder.LadderError:
+            stop.set()     # the other input's figures can no longer count: end its run
+            raise
 
     with ThreadPoolExecutor(len(INPUTS)) as pool:
         done = dict(zip(INPUTS, pool.map(convert, INPUTS)))

@@ -7,6 +7,7 @@
 *   active_ma  VDDA + VDDD current while converting, 10 cycles after READY
 *   pd_ua      VDDA current after 1 ms of power-down entered from conversion
 *              with the clock stopped; no value unless it has stopped moving
+*              (by less than 2%, or less than 0.005 uA, over 100 us)
 * Run by benches/wake.py, which puts the models, cells and parents in place of
 * the .include of spice/mimbit.spice and sets the attempt's method and step
 * limit (benches/ladder.py).
@@ -114,9 +115,17 @@ meas tran ipd_late avg i(vdda) from=$&t_l0 to=$&trel2
 meas tran ipd_early avg i(vdda) from=$&t_e0 to=$&t_e1
 let pd = -1e6 * ipd_late
 let drift = 100 * abs(ipd_late / ipd_early - 1)
+let drift_ua = 1e6 * abs(ipd_late - ipd_early)
 echo pd_drift_pct = $&drift
+echo pd_drift_ua = $&drift_ua
+* stopped moving: less than 2% of the reading, or less than 0.005 uA (a
+* quarter of a percent of the 2 uA row), over the last 100 us
 if drift < 2
   echo pd_ua = $&pd
+else
+  if drift_ua < 0.005
+    echo pd_ua = $&pd
+  end
 end
 * ---- second wake: clock stopped before PD rose, restarted after PD fell ----
 let t_chk = tstart2 + 1.5 * tper

@@ -63,3 +63,13 @@ def test_scale_step():
         ladder.scale_step(".tran 2n 90u\n", 1.0)      # no step limit
     with pytest.raises(ladder.LadderError):
         ladder.scale_step("* no analysis\n", 1.0)
+
+
+def test_stop_ends_a_running_attempt(tmp_path, monkeypatch):
+    import threading
+    env = fake_ngspice(tmp_path, 'sleep 30; echo "x = 1"\n')
+    monkeypatch.setenv("PATH", env["PATH"])
+    stop = threading.Event()
+    stop.set()
+    with pytest.raises(ladder.LadderError, match="stopped"):
+        ladder.run(tmp_path, "d", deck, stop)
