@@ -64,7 +64,7 @@ Rrst rst_s rst 50
 Vrstb rstb_s 0 {vddd}
 Rrstb rstb_s rstb 50
 
-Xclk vddd 0 clk pdb q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk clkgen
+Xclk vddd 0 clk pdb q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk bit clkgen
 Xi1 vdda 0 vinp vinn vrefp vrefn vcmi vcm ib o1p o1n p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb pdb int1
 Xs2 vdda 0 o1p o1n vrefp vrefn vcmi vcmi vcmi vcm vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb 0 vddd sc2
 

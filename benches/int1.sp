@@ -76,7 +76,7 @@ Vqb qb_s 0 {vddd}
 Rqb qb_s qb 50
 
 * ---- the clock generator ----------------------------------------------------
-Xclk vddd 0 clk pdb q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk clkgen
+Xclk vddd 0 clk pdb q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk bit clkgen
 
 * ---- the device under test ---------------------------------------------------
 Xdut vdda 0 vinp vinn vrefp vrefn vcmi vcm ib outp outn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb pdb int1

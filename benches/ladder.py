@@ -15,7 +15,9 @@ import subprocess
 import threading
 from pathlib import Path
 
-# (what it is, the .option line, the factor on the step limit)
+# (what it is, the .option line, the factor on the step limit): the default
+# attempts, at the tolerance of the wake bench. A bench may give its own,
+# with more fields after these; make_deck gets every field but the first.
 ATTEMPTS = [
     ("gear", ".option reltol=1e-4 trtol=20", 1.0),
     ("trapezoidal", ".option reltol=1e-4 trtol=20 method=trap", 1.0),
@@ -29,8 +31,8 @@ class LadderError(Exception):
     pass
 
 
-def run(folder, stem, make_deck, stop=None):
-    """Run make_deck(option_line, step_factor) in folder until one attempt passes.
+def run(folder, stem, make_deck, stop=None, attempts=ATTEMPTS):
+    """Run make_deck(option_line, step_factor, ...) in folder until one attempt passes.
 
     Returns (log text, attempt number from 1). Raises LadderError otherwise,
     and also as soon as the event stop is set (another run of the same bench
@@ -39,10 +41,10 @@ def run(folder, stem, make_deck, stop=None):
     folder = Path(folder)
     stop = stop or threading.Event()
     seen = []
-    for number, (what, option, factor) in enumerate(ATTEMPTS, 1):
+    for number, (what, *settings) in enumerate(attempts, 1):
         deck = folder / f"{stem}.sp"
         log = folder / f"{stem}.log"
-        deck.write_text(make_deck(option, factor))
+        deck.write_text(make_deck(*settings))
         with open(log, "w") as stream:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
             while True:

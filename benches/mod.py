@@ -14,6 +14,14 @@ and their sinc2 average (benches/modmeas.py) is the converted value.
 Sources: inputs through 1 kOhm per side with 0.5 pF at each pin,
 references and VCM through 100 Ohm with 2 pF, CLK (2.56 MHz) and PD
 through 50 Ohm with 1 ns edges and 50 fF.
+
+Simulation: a relative tolerance of 1e-4 (ATTEMPTS below), with three
+corners inside each 1 ns clock edge (benches/clock.py), which the
+sequencer's flip-flops need to count right at looser tolerances; the bench
+checks that READY rose on the edge the sequencer's count gives, and gives
+no figure otherwise. Output is
+written at ngspice's own time points (`.options interp` wrote values of
+tens of volts between them: docs/failures.md).
 """
 
 import os
@@ -40,6 +48,51 @@ INPUTS = {"pos": 0.25, "neg": -0.25}
 # buffers (VREFP, VREFN, VCM) and the routing of the digital inputs.
 C_IN, C_REF, C_PIN = "0.5p", "2p", "50f"
 PARENTS = ["spice/int1.spice", "spice/int2.spice", "spice/mimbit.spice"]
+EDGE_POINTS = 3         # corners inside each clock edge: steps of 0.25 ns across it
+STEP_LIMIT = 50e-9      # s, between the clock edges
+# The conversion's attempts (benches/ladder.py): where ngspice stops with
+# "timestep too small", the deck is run again with other time steps. At a
+# relative tolerance of 1e-3 ngspice stopped 12 of 14 tt decks, and the
+# one tt deck run at 1e-3 with a truncation-error factor of 7; at 1e-4 the
+# tt decks ran through (docs/failures.md), so every attempt is at 1e-4.
+# cshunt puts 0.01 fF on every node. Grid corners are breakpoints 1 to 8 ns
+# after each clock edge, where the phases and the comparator switch.
+# (what, .option line, factor on the 50 ns step limit, grid corners or not)
+ATTEMPTS = [
+    ("gear, reltol 1e-4, factor 20, 20 ns step limit", ".option reltol=1e-4 trtol=20 cshunt=1e-17", 0.4, False),
+    ("gear, reltol 1e-4, factor 20, 20 ns step limit, steps of 1 ns for 8 ns after each edge", ".option reltol=1e-4 trtol=20 cshunt=1e-17", 0.4, True),
+    ("gear, reltol 1e-4, factor 10, 10 ns step limit", ".option reltol=1e-4 trtol=10 cshunt=1e-17", 0.2, False),
+]
+GRID = [k * 1e-9 for k in range(1, 9)]   # s after the end of each clock edge
+
+
+def grid_pwl(t_end):
+    """A PWL source whose corners lie GRID after the end of every clock edge:
+    each corner is a breakpoint, so ngspice steps through the 8 ns in which
+    the phases and the comparator switch in steps of 1 ns or less."""
+    corners = ["0 0"]
+    half = 0
+    while DELAY + half * PERIOD / 2 + clock.EDGE + GRID[-1] < t_end:
+        end = DELAY + half * PERIOD / 2 + clock.EDGE
+        corners += [f"{end + g:.12g} {(half + j) % 2}" for j, g in enumerate(GRID)]
+        half += 1
+    return "PWL(" + " ".join(corners) + ")"
+
+
+def n_wake():
+    """The sequencer's wait, N_WAKE, as rtl/seq.sv sets it."""
+    match = re.search(r"parameter\s+int\s+N_WAKE\s*=\s*(\d+)", (ROOT / "rtl/seq.sv").read_text())
+    if not match:
+        raise modmeas.MeasureError("rtl/seq.sv sets no N_WAKE")
+    return int(match[1])
+
+
+def ready_sample():
+    """Index of the first sample that READY must be high at: READY rises on the
+    (2 + N_WAKE)th rising CLK edge after the PD release (two synchroniser
+    edges, then N_WAKE counted ones), and sample k follows rising edge k."""
+    first_edge = int(np.ceil((PD_RELEASE - DELAY) / PERIOD))
+    return first_edge + 2 + n_wake() - 1
 
 
 def parents_text():
@@ -57,18 +110,17 @@ def end_time():
     return PD_RELEASE + (2 + 24 + 2 + modmeas.CYCLES + 6) * PERIOD
 
 
-def deck(vin, header, netlist, parents, out, option, factor):
+def deck(vin, header, netlist, parents, out, option, factor, grid=False):
     t_end = end_time()
+    grid_lines = f"* breakpoints after each clock edge (this attempt)\nVgrid grid 0 {grid_pwl(t_end)}\nRgrid grid 0 1k\n" if grid else ""
     return f"""* mod: whole macro converting {vin:+g} V
 .include "{header}"
 .include "{netlist}"
 .include "{parents}"
-.options interp
-* conversion runs: relative tolerance 1e-4 (the standard cells of seq miscount at
-* 1e-3 and 2e-4: docs/failures.md), truncation-error factor 20, the default
-* sparse solver (KLU stopped a run: docs/failures.md), steps up to 20 ns
-* between the clock edges (the clock edges are breakpoints); the method and
-* step limit of this attempt come from benches/ladder.py
+* conversion runs: the tolerance, method and step limit of this attempt
+* (ATTEMPTS in benches/mod.py), the default sparse solver (KLU stopped a
+* run: docs/failures.md); the clock's corners inside each edge are
+* breakpoints, so every edge is crossed in steps of 0.25 ns or less
 {option}
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
@@ -87,7 +139,7 @@ Crefn vrefn 0 {C_REF}
 Vvcm vcm_s 0 0.6
 Rvcm vcm_s vcm 100
 Cvcm vcm 0 {C_REF}
-Vclk clk_s 0 {clock.clock_pwl([(0, t_end)], DELAY)}
+{grid_lines}Vclk clk_s 0 {clock.clock_pwl([(0, t_end)], DELAY, points=EDGE_POINTS)}
 Rclk clk_s clk 50
 Cclk clk 0 {C_PIN}
 Vpd pd_s 0 PWL(0 {{vddd}} {PD_RELEASE} {{vddd}} {PD_RELEASE + 1e-9} 0)
@@ -97,7 +149,7 @@ Xdut vdda vddd 0 inp inn vrefp vrefn vcm clk pd dout ready mimbit
 * pin loads of the next stage (a digital filter's input and wiring)
 Cdout dout 0 20f
 Cready ready 0 20f
-.tran 2n {t_end} 0 {20e-9 * factor:.4g}
+.tran 2n {t_end} 0 {STEP_LIMIT * factor:.4g}
 .control
 save v(dout) v(ready) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 run
@@ -114,6 +166,10 @@ def read_waves(path):
         raise modmeas.MeasureError(f"{path}: {error}") from None
     if data.shape[1] != 12:
         raise modmeas.MeasureError(f"{path}: {data.shape[1]} columns, 12 expected")
+    # ngspice writes some breakpoints twice, at the same time: keep the last
+    # row of each such pair; a time that goes back is left for modmeas to refuse
+    repeated = np.flatnonzero(np.diff(data[:, 0]) == 0)
+    data = np.delete(data, repeated, axis=0)
     return data[:, 0], data[:, 1], data[:, 3], data[:, 5] - data[:, 7], data[:, 9] - data[:, 11]
 
 
@@ -129,7 +185,7 @@ def main():
     def convert(name):
         out = folder / f"mod_{name}.txt"
         try:
-            return ladder.run(folder, f"mod_{name}", lambda option, factor: deck(INPUTS[name], header, netlist, parents, out, option, factor), stop)
+            return ladder.run(folder, f"mod_{name}", lambda option, factor, grid: deck(INPUTS[name], header, netlist, parents, out, option, factor, grid), stop, ATTEMPTS)
         except ladder.LadderError:
             stop.set()     # the other input's figures can no longer count: end its run
             raise
@@ -142,6 +198,8 @@ def main():
         times, dout, ready, y1, y2 = read_waves(folder / f"mod_{name}.txt")
         usable = samples[samples < times[-1]]
         bits, first = modmeas.bits_after_ready(times, dout, ready, usable, vddd)
+        if first != ready_sample():
+            raise modmeas.MeasureError(f"{name}: READY rose after rising edge {first}, not {ready_sample()} as N_WAKE = {n_wake()} gives: the sequencer miscounted (docs/failures.md)")
         average = modmeas.sinc2_average(bits)
         errors[name] = modmeas.error_pct_fs(average, vin)
         after = times >= usable[first]

@@ -57,4 +57,5 @@ two or three times more.
 Held for the plan. Fixed in ``benches/wake.sp``: the macro enters power-down
 from conversion, CLK stops, and the transient runs for 1 ms; ``pd_ua`` is
 the VDDA current averaged over the last 10 us, printed only if it differs
-by less than 2% from the average 100 us earlier.
+by less than 2%, or by less than 0.005 uA, from the average 100 us
+earlier.

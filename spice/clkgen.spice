@@ -8,8 +8,14 @@
 *   p2  = ckb AND NOT p1d AND en      (p2 starts only after p1d has fallen)
 *   p1d = p1 OR p1_delayed            (rises with p1, falls a delay td after p1)
 *   p2d = p2 OR p2_delayed
-*   dp  = p2d AND q,  dn = p2d AND qb
+*   bit = q, held while CLK is low   (a latch open while ck is high)
+*   dp  = p2d AND bit,  dn = p2d AND NOT bit
 *   cmpclk = p1 AND p1_delayed        (rises td after p1, falls with p1)
+* bit is also DOUT: the DAC and the output use one stored decision. The
+* latch closes at CLK's fall, four gate delays before cmpclk falls and the
+* comparator resets, so a late or uncertain decision, or the comparator's
+* output latch moving during its reset, reaches the DAC and DOUT alike
+* (docs/failures.md: a bit that DOUT and the DAC read differently).
 * The feedback into each NOR3 is taken from the loaded p1d/p2d outputs, so the
 * non-overlap holds at the switch gates whatever the load. The delayed phases
 * rise right after the early ones (only their fall must come late), so the
@@ -43,7 +49,7 @@
 *   dp, dn, dpb, dnb ~50 fF          cmpclk ~50 fF   p1b, p2b ~40 fF
 * Sizes below: W/L in um; NMOS bulk to vss, PMOS bulk to vddd.
 
-.subckt clkgen vddd vss clk en q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk
+.subckt clkgen vddd vss clk en q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk bit
 
 * ---- input buffers: CLK (1 ns edges from the pin) and en -----------------
 * small inverters: each drives one NOR3 input (a few fF)
@@ -123,19 +129,35 @@ XMp2dp p2d y2 vddd vddd sg13_lv_pmos w=4u l=0.13u as=0
 XMp2dbn p2db p2d vss vss sg13_lv_nmos w=1.5u l=0.13u as=0
 XMp2dbp p2db p2d vddd vddd sg13_lv_pmos w=3u l=0.13u as=0
 
-* ---- DAC gating: dpb = NAND2(p2d, q), dp = NOT dpb; dnb, dn from qb ---------
+* ---- the decision's hold latch: open while ck is high, closed while low ----
+* transmission gate q -> m while ck is high, minimum devices (m drives one
+* inverter gate)
+XMhin m ck q vss sg13_lv_nmos w=0.5u l=0.13u as=0
+XMhip m ckb q vddd sg13_lv_pmos w=1u l=0.13u as=0
+* bitb = NOT m: drives dnb's NAND2 (~12 fF) and the output inverter
+XMh1n bitb m vss vss sg13_lv_nmos w=1u l=0.13u as=0
+XMh1p bitb m vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
+* bit = NOT bitb: drives dpb's NAND2 (~12 fF), the DOUT buffer and ~12 fF of
+* wire to it, and the feedback gate
+XMh2n bit bitb vss vss sg13_lv_nmos w=1u l=0.13u as=0
+XMh2p bit bitb vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
+* feedback transmission gate bit -> m while ck is low (holds the decision)
+XMhfn m ckb bit vss sg13_lv_nmos w=0.5u l=0.13u as=0
+XMhfp m ck bit vddd sg13_lv_pmos w=1u l=0.13u as=0
+
+* ---- DAC gating: dpb = NAND2(p2d, bit), dp = NOT dpb; dnb, dn from bitb ----
 * the NAND2 drives the PMOS (VREFP) switch gates directly, ~50 fF: series
 * NMOS at 3 um; then an inverter drives the NMOS (VREFN) switch gates, ~50 fF
 XMgpn1 dpb p2d gpa vss sg13_lv_nmos w=3u l=0.13u as=0
-XMgpn2 gpa q vss vss sg13_lv_nmos w=3u l=0.13u as=0
+XMgpn2 gpa bit vss vss sg13_lv_nmos w=3u l=0.13u as=0
 XMgpp1 dpb p2d vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
-XMgpp2 dpb q vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
+XMgpp2 dpb bit vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
 XMdpn dp dpb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0
 XMdpp dp dpb vddd vddd sg13_lv_pmos w=3u l=0.13u as=0
 XMgnn1 dnb p2d gna vss sg13_lv_nmos w=3u l=0.13u as=0
-XMgnn2 gna qb vss vss sg13_lv_nmos w=3u l=0.13u as=0
+XMgnn2 gna bitb vss vss sg13_lv_nmos w=3u l=0.13u as=0
 XMgnp1 dnb p2d vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
-XMgnp2 dnb qb vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
+XMgnp2 dnb bitb vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
 XMdnn dn dnb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0
 XMdnp dn dnb vddd vddd sg13_lv_pmos w=3u l=0.13u as=0
 

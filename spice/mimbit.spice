@@ -16,7 +16,7 @@ Xint2 VDDA VSS y1p y1n VREFP VREFN vcmi VCM ib2 y2p y2n p1 p1b p1d p1db p2 p2b p
 Xcmp VDDA VSS y2p y2n cmpclk q qb pdb cmp
 Xbias VDDA VSS pdb ib1 ib2 vcmi bias
 * ---- clocks and sequencing (VDDD) ----
-Xclk VDDD VSS CLK pdb q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk clkgen
+Xclk VDDD VSS CLK pdb q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk bit clkgen
 * the sequencer's flip-flops take a buffered clock: CLK's 1 ns edges straight
 * into eight flip-flops let the count race through (docs/failures.md)
 Xbclk clk_seq CLK VDDD VSS sg13g2_buf_2
@@ -26,8 +26,9 @@ Xipd pdb PD VDDD VSS sg13g2_inv_2
 * integrator reset and its complement, each to 8-12 switch gates of both integrators
 Xbrst rst rst_int VDDD VSS sg13g2_buf_2
 Xirst rstb rst_int VDDD VSS sg13g2_inv_2
-* outputs: DOUT is the comparator's latch output q; buffers drive the pins
-Xbdout DOUT q VDDD VSS sg13g2_buf_2
+* outputs: DOUT is the held decision (clkgen's bit), the one the DAC uses;
+* buffers drive the pins
+Xbdout DOUT bit VDDD VSS sg13g2_buf_2
 Xbrdy READY ready_i VDDD VSS sg13g2_buf_2
 * ---- estimated wire loads (kit cparasitic), basis: route length times
 * about 0.15 fF/um for a Metal2-Metal3 wire over the macro ----
@@ -59,6 +60,8 @@ Xwrstb rstb VSS cparasitic c=40f
 * comparator clock and outputs, ~80 um
 Xwcc cmpclk VSS cparasitic c=12f
 Xwq q VSS cparasitic c=12f
+* held decision to the DOUT buffer, ~80 um
+Xwbit bit VSS cparasitic c=12f
 Xwqb qb VSS cparasitic c=12f
 * sequencer clock, ~30 um
 Xwcks clk_seq VSS cparasitic c=5f

@@ -40,3 +40,22 @@ def test_times_increase():
 def test_no_pulse_fails():
     with pytest.raises(ValueError):
         clock.clock_pwl([(0, 100e-9)])
+
+
+def test_corners_inside_the_edges():
+    points = corners(clock.clock_pwl([(0, 0.5e-6)], delay=10e-9, level="1.2", points=3))
+    # rising edge 10-11 ns in quarters, on the ramp; the falling edge mirrors it
+    assert [t for t, v in points[1:6]] == pytest.approx([10e-9, 10.25e-9, 10.5e-9, 10.75e-9, 11e-9])
+    assert [float(v) for t, v in points[1:6]] == pytest.approx([0, 0.3, 0.6, 0.9, 1.2])
+    assert [float(v) for t, v in points[6:11]] == pytest.approx([1.2, 0.9, 0.6, 0.3, 0])
+    assert points[7][0] - points[6][0] == pytest.approx(0.25e-9)
+
+
+def test_corners_inside_an_edge_of_a_parameter_level():
+    text = clock.clock_pwl([(0, 0.5e-6)], delay=10e-9, points=1)
+    assert "1.05e-08 {vddd*0.5}" in text
+
+
+def test_negative_corner_count_fails():
+    with pytest.raises(ValueError):
+        clock.clock_pwl([(0, 1e-6)], points=-1)

@@ -73,3 +73,21 @@ def test_stop_ends_a_running_attempt(tmp_path, monkeypatch):
     stop.set()
     with pytest.raises(ladder.LadderError, match="stopped"):
         ladder.run(tmp_path, "d", deck, stop)
+
+
+def test_a_bench_gives_its_own_attempts(tmp_path, monkeypatch):
+    # the stand-in stops on every deck at 1e-3 and passes the one at 1e-4
+    env = fake_ngspice(tmp_path, 'if grep -q "reltol=1e-4" "$2"; then echo "x = 3"; else echo "Timestep too small; time = 3e-6"; fi\n')
+    monkeypatch.setenv("PATH", env["PATH"])
+    attempts = [("a", ".option reltol=1e-3 trtol=40", 1.0), ("b", ".option reltol=1e-3 trtol=20", 0.4), ("c", ".option reltol=1e-4 trtol=20", 0.4)]
+    text, number = ladder.run(tmp_path, "d", deck, attempts=attempts)
+    assert number == 3
+    assert (tmp_path / "d.attempt2.log").exists()
+
+
+def test_more_fields_reach_the_deck(tmp_path, monkeypatch):
+    env = fake_ngspice(tmp_path, 'echo "x = 4"\n')
+    monkeypatch.setenv("PATH", env["PATH"])
+    seen = []
+    ladder.run(tmp_path, "d", lambda option, factor, grid: seen.append(grid) or deck(option, factor), attempts=[("a", ".option reltol=1e-3", 1.0, True)])
+    assert seen == [True]

@@ -16,7 +16,7 @@ BLOCKS = {  # name: (x, y, width, height, label)
     "int1": (1.6, 2.0, 2.0, 1.2, "int1\nota1 + sc1\na1 = Cs1/Ci1 = 1/4"),
     "int2": (4.4, 2.0, 2.0, 1.2, "int2\nota2 + sc2\nb2 = 1/2, c2 = 1/4"),
     "cmp": (7.2, 2.0, 1.5, 1.2, "cmp\nStrongARM\n+ SR latch"),
-    "clkgen": (4.4, 0.0, 2.0, 1.0, "clkgen\np1 p2 p1d p2d\ndp dn cmpclk"),
+    "clkgen": (4.4, 0.0, 2.0, 1.0, "clkgen\np1 p2 p1d p2d, cmpclk\nbit latch, dp dn"),
     "seq": (1.6, 0.0, 2.0, 1.0, "seq (std cells)\nPD sync, N_WAKE = 24\nrst_int, READY"),
     "bias": (1.6, 4.0, 2.0, 1.0, "bias\nbeta multiplier\nib1 ib2 vcmi"),
 }
@@ -40,7 +40,6 @@ def main(out):
     arrow(axes, (0.2, 2.6), (1.55, 2.6), "INP, INN")
     arrow(axes, (3.65, 2.6), (4.35, 2.6), "y1")
     arrow(axes, (6.45, 2.6), (7.15, 2.6), "y2")
-    arrow(axes, (8.75, 2.6), (9.6, 2.6), "DOUT")
     arrow(axes, (7.95, 1.95), (6.45, 0.7), "q, qb")
     arrow(axes, (6.45, 0.3), (7.6, 1.95), "cmpclk")
     arrow(axes, (5.4, 1.05), (5.4, 1.95), "phases, dp/dn")
@@ -50,6 +49,7 @@ def main(out):
     arrow(axes, (2.6, 3.95), (2.6, 3.25), "ib1, vcmi")
     arrow(axes, (3.65, 4.5), (5.4, 3.25), "ib2")
     arrow(axes, (0.2, 0.5), (1.55, 0.5), "CLK, PD")
+    arrow(axes, (6.45, 0.05), (9.6, 0.05), "DOUT (held bit)")
     arrow(axes, (1.6, 0.05), (0.2, -0.5), "READY")
     axes.text(0.2, 2.25, "VREFP, VREFN\nVCM", fontsize=8)
     axes.text(9.6, 4.9, "Mimbit: second-order, single-bit,\nfully differential SC delta-sigma\n"

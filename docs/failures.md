@@ -103,19 +103,107 @@ Fix: removed; the top sources' path is footed anyway.
 
 ## The sequencer miscounts at a loose simulation tolerance
 
-Seen: the synthesised sequencer alone (build/me/seqmod*.sp by hand, tt,
-gear, KLU, CLK through 50 Ohm and `sg13g2_buf_2`) raised READY 24.9, 27.9
-or 13.9 cycles after the PD release instead of 25.9, or stopped with
-"timestep too small", at a relative tolerance of 1e-3 or 2e-4, whatever
-the step limit (2 ns to 20 ns), integration order, clock edge or current
-and voltage tolerances; at 1e-4 it counted right every time. A whole-macro
-conversion at 1e-3 stopped with "timestep too small" at a CLK edge during
-the count in each of nine runs.
-Cause: the simulation, not the circuit: the flip-flops' internal nodes are
-not resolved at that tolerance.
-Fix: the conversion and wake benches run at a relative tolerance of 1e-4.
-The cost is time: a 10.75-cycle whole-macro transient took 74 s at 1e-4
-against 37 s at 1e-3 (DR3, README).
+Seen: the synthesised sequencer alone (CLK through 50 Ohm and
+`sg13g2_buf_2`, tt, 33 cycles) counted 0, 1, 2, 1, 0, 1 ... or jumped from
+2 to 7 and never raised READY at a relative tolerance of 1e-3, with the
+gear or the trapezoidal method and truncation-error factors 7 or 20, and
+often stopped with "timestep too small" at node clk; at 1e-4, or at 1e-3
+with a truncation-error factor of 1, READY rose at 10.5578 us, on the 26th
+edge after the PD release, as it should (decks written for these runs,
+not kept).
+Cause, as the runs point to it (not proved): the simulation, not the
+circuit. At a loose tolerance one time step spans the whole clock edge, so
+the flip-flops' master and slave latches are solved as open together and
+the count races through in one step; forcing short steps across the edge
+alone (below) made it count right.
+Fix: the bench clock carries three corners inside each 1 ns edge
+(`benches/clock.py`, `points`); every corner is a breakpoint, after which
+ngspice takes a short step, so each edge is crossed in steps of 0.25 ns
+or less. With them, the sequencer alone counted right at 1e-3 with
+corners every 100, 200 or 250 ps (READY at 10.5578 us every time), and
+the whole macro with an N_WAKE = 4 copy raised READY on the same edge as
+at 1e-4. `mod` checks that READY rose on the edge that N_WAKE gives and
+gives no figure otherwise.
+
+## A conversion takes far longer than 10 minutes
+
+Seen: a 10-cycle whole-macro transient at tt took 91.6 s at a relative
+tolerance of 1e-4 (one thread, other runs sharing the machine); a
+conversion (234 cycles) half an hour, against 10 min aimed at (design
+review DR3).
+Cause: time goes into evaluating the PSP devices (85% of it in the
+matrix load, about 4.5 us per device per iteration), the sequencer's 394
+standard-cell transistors were 59% of the devices, and the steps are set
+by the truncation error at 1e-4.
+Tried: a relative tolerance of 1e-3 with the clock's edge corners (above),
+a truncation-error factor of 40 and steps up to 50 ns: an N_WAKE = 4 copy
+of the whole macro over 19.2 cycles took 42.6 s against 144 s at the old
+settings (five runs sharing the machine), with the integrator steps of the
+two runs agreeing within 0.4 mV in 62.5 mV. But ngspice stopped most
+conversions at 1e-3 (next entry), so the bench is back at 1e-4.
+Kept: a sequencer with one flip-flop fewer (READY decoded from the
+count) and one shared reset inverter, 334 transistors; the edge corners.
+Still open: the conversion time (README, simulation time).
+
+## `.options interp` wrote values of tens of volts
+
+Seen: the conversion bench's output, written with `.options interp` on a
+2 ns grid, held y1p at 21 V and READY at -1357 V between time points; the
+same deck without the option wrote at most 1.2005 V.
+Cause: ngspice's interpolation of its output onto the grid, not the
+circuit.
+Fix: `mod` writes the simulator's own time points and interpolates in
+Python (`benches/modmeas.py`, which rejects any level that is not within
+10% of a rail).
+
+## "Timestep too small" in conversions at a relative tolerance of 1e-3
+
+Seen: at 1e-3, whole-macro conversions stop with "timestep too small"
+(step 6e-20 s) at random instants, mostly within a few nanoseconds of a
+clock edge, naming node inp and now and then clk: of 14 whole tt
+conversion decks at 1e-3, 12 stopped, between 3.7 and 91.2 us. A stopped
+deck stops again at the same instant when rerun (22.0832 us, three
+times), but almost any change moves the stop or removes it: 0.01 fF or
+0.1 fF on every node (cshunt), another pivot ratio (pivrel 1e-2 ran on;
+0.1 stopped earlier, at 19.4 us), the order of the source lines in the
+deck, breakpoints 1 to 8 ns after each clock edge. Runs at 1e-4
+stop less often (none at tt and ss_cold in about 35 min each; at ff_hot,
+three of three early in the wake-up).
+Cause: not found. ngspice names the first node in its matrix whose Newton
+update did not converge, and inp is the first node of the deck, so the
+name says little. The kit's PSP model is version 103.6; the kit's own
+project moved to 103.8.2 for convergence troubles of this kind
+(IHP-Open-PDK pull request 931, which names "forward body bias
+limitation"), and in these runs the comparator's NAND latch node and the
+first summing node swing 0.3 V below VSS, and flip-flop nodes of the
+standard cells 0.27 V above VDDD, for a moment. The kit is used as it is
+installed.
+Handling: `mod` runs at 1e-4, where the tt decks ran through, keeps
+0.01 fF on every node, and runs a deck that still stops again with other
+time steps (breakpoints 1 to 8 ns after each edge, then a finer
+truncation-error factor and step limit: benches/mod.py, ATTEMPTS); the
+attempt that made a figure is printed. A run that stops in every attempt
+gives no figure and fails its row. A truncation-error factor of 7 at 1e-3
+was tried on one tt deck: it stopped at 15.6 us.
+
+## A bit that DOUT and the DAC read differently
+
+Seen: the first whole tt conversion of +0.25 V (mod, relative tolerance
+1e-3) read 0.2585 V: +1.69% FS against the 0.5% limit. The first
+integrator's steps were right to 0.2 mV in every cycle but one: at bit 118
+after READY, with y2 at -6.95 mV, the comparator's output latch rose 8.3 ns
+into phase 1 (DOUT read 1 at the end of phase 1) and fell again 1.4 ns
+after CLK fell, as the comparator reset; the DAC, gated by the latch output
+during phase 2, fed back the 0, and y1 stepped by +187 mV, the step of a
+0. One bit read differently by the output and the loop moves a sinc2
+average of 192 bits by up to 2% FS; the loop's own equations stepped in
+Python give at most 0.02% FS for these inputs.
+Cause: DOUT and the DAC both took the comparator's latch output, at
+different times; the latch moved between them. Why it moved at the reset
+after this slow decision was not found.
+Fix: a latch in clkgen holds the decision from CLK's fall to the next
+phase 1 (`bit`), and both DOUT and the DAC gating take it, so the output
+and the loop always use the same bit.
 
 ## KLU stopped a conversion run
 

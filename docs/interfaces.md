@@ -12,7 +12,7 @@ The ports of every block, and what each signal means. The SPICE files in
 | `ota1`, `ota2` | vdda vss inp inn outp outn vcm ib p1 p2 pdb |
 | `sc1`, `sc2` | vdda vss vinp vinn vrefp vrefn vcmi sump sumn outp outn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb |
 | `cmp` | vdda vss inp inn clk q qb pdb |
-| `clkgen` | vddd vss clk en q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk |
+| `clkgen` | vddd vss clk en q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk bit |
 | `bias` | vdda vss pdb ib1 ib2 vcmi |
 | `seq` | vddd vss clk pd rst_int ready |
 
@@ -20,6 +20,10 @@ Changes from the architecture's port list, with their reasons:
 - `bias` has no `ibc`: the comparator is a StrongARM with no static bias
   current, so nothing would take it.
 - `seq` has supply ports `vddd vss`: its standard cells need them.
+- `clkgen` has an output `bit`, the decision held from CLK's fall to the
+  next phase 1, which drives both the DAC gating and DOUT: with DOUT taken
+  from the comparator's latch directly, a tt conversion read one bit
+  differently from the loop and missed its limit (docs/failures.md).
 - `int1`/`int2` list the phases by name, with the complements that the PMOS
   and transmission-gate switches need (`p1b`, `p1db`, `p2b`, `p2db`, `dpb`,
   `dnb`, `rstb`), and carry `vcm`, `ib` and `pdb` through to their OTA.
@@ -33,12 +37,16 @@ Changes from the architecture's port list, with their reasons:
   p1 and p2 never overlap. p1d and p2d are the delayed phases: they fall
   after p1 and p2 fall (bottom-plate sampling: the switch at the OTA side
   opens first) and drive the input and reference side of each capacitor.
-- `dp = p2d AND q`, `dn = p2d AND qb`: on the positive side of each DAC
-  capacitor dp selects VREFP and dn selects VREFN; on the negative side the
-  other way round. With q = 1 the loop subtracts VR from the input.
+- `bit` follows q while CLK is high and holds it while CLK is low (a latch
+  in clkgen). `dp = p2d AND bit`, `dn = p2d AND NOT bit`: on the positive
+  side of each DAC capacitor dp selects VREFP and dn selects VREFN; on the
+  negative side the other way round. With bit = 1 the loop subtracts VR
+  from the input.
 - `cmpclk` rises after p1 rises and falls with p1: the comparator decides
-  y2 while int2 holds, and its SR latch keeps q and qb through p2.
-  q = 1 when `inp > inn` at the decision. DOUT = q.
+  y2 while int2 holds. q = 1 when `inp > inn` at the decision. DOUT = bit,
+  buffered: it changes in phase 1 and holds from CLK's fall, where it is
+  read, to the next phase 1; with CLK stopped low it keeps its last value
+  (READY marks the valid bits).
 - `rst` (from seq's `rst_int`) high resets both integrators: NMOS switches
   tie the summing nodes to vcmi and a transmission gate shorts outp to
   outn; Ci itself is never shorted. Released at the start of a p1.
@@ -59,6 +67,6 @@ sits between `sump` and `outp`, and `sump` drives the OTA's `inn`, so that
 
     y1[n+1] = y1[n] + (Cs1/Ci1) (u[n] - v[n] VR)
 
-with u = INP - INN, y1 = outp - outn and v = +1 for q = 1. int2 has a y1
+with u = INP - INN, y1 = outp - outn and v = +1 for bit = 1. int2 has a y1
 capacitor whose bottom plates are shorted together in p2, and a DAC
 capacitor whose bottom plates are shorted together in p1.
