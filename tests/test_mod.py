@@ -85,3 +85,10 @@ def test_deck_with_grid(tmp_path):
     text = mod.deck(-0.25, "h.spice", "n.spice", "p.spice", tmp_path / "o.txt", ".option reltol=1e-3", 1.0, True)
     assert "Vgrid grid 0 PWL(" in text and "Rgrid grid 0 1k" in text
     assert "Vgrid" not in mod.deck(-0.25, "h.spice", "n.spice", "p.spice", tmp_path / "o.txt", ".option reltol=1e-3", 1.0)
+
+
+def test_plot_of_a_missing_run_fails(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+    import plot_conversion
+    with pytest.raises(SystemExit, match="missing"):
+        plot_conversion.main(tmp_path, tmp_path / "out.png", "t")
