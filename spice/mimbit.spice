@@ -18,7 +18,7 @@ Xbias VDDA VSS pdb ib1 ib2 vcmi bias
 * ---- clocks and sequencing (VDDD) ----
 Xclk VDDD VSS CLK pdb q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb cmpclk bit clkgen
 * the sequencer's flip-flops take a buffered clock: CLK's 1 ns edges straight
-* into eight flip-flops let the count race through (docs/failures.md)
+* into the flip-flops let the count race through (docs/failures.md)
 Xbclk clk_seq CLK VDDD VSS sg13g2_buf_2
 Xseq VDDD VSS clk_seq PD rst_int ready_i seq
 * PD to the active-high enable of every block; x2 drives ~15 gates

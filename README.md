@@ -25,10 +25,13 @@ allocation (`sizing/`).
 ## Results
 
 Figures of `signoff run signoff/mimbit.toml` on commit 122d68c (run folder
-build/signoff/mimbit, 2026-12-25, verdict SIGNOFF OPEN once the pending
-list matched), all from the **schematic**: transistors of the kit with
-junction areas from its subcircuits and estimated wire loads
-(`cparasitic`); nothing is extracted yet and the model is not built.
+build/signoff/mimbit, 2026-12-25), all from the **schematic**; that run
+ended SIGNOFF FAIL only because signoff/pending still held a conversion
+row with nothing failing under it, and CI on a clean clone of the next
+commit (8e88b7a, row removed) gave the same figures and SIGNOFF OPEN.
+Schematic means transistors of the kit with junction areas from its
+subcircuits and estimated wire loads (`cparasitic`); nothing is extracted
+yet and the model is not built.
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
 ff_hot (ff, 1.32 V, 105 C, bcs passives).
 
@@ -72,12 +75,13 @@ and the sequencer's standard cells were 59% of the devices (now 334
 transistors, 394 before). Each conversion in the run above took 29 min
 (28 min 49 s to 29 min 36 s, six runs at once with three wake runs on
 8 cores), and the whole sign-off run 30.3 min. Not met: one conversion
-within 10 min. A tolerance of 1e-3 ran a 19.2-cycle transient 3.4 times
+within 10 min (listed in signoff/pending as conversion-time). A tolerance of 1e-3 ran a 19.2-cycle transient 3.4 times
 faster, but ngspice stopped 12 of the first 14 tt conversions there with
 "timestep too small" (cause not found, docs/failures.md), so the bench
 runs at 1e-4; `mod` runs a deck that stops again with other time steps.
-The whole of CI (`.ci/run` on a clean clone): see the line below, written
-after its run.
+The whole of CI (`.ci/run` on a clean clone of 8e88b7a, empty HOME, this
+machine's 8 cores): 1651 s, 27.5 min, with each of the six conversions
+taking 26.4 to 26.7 min.
 
 ## Set-up
 

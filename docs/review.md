@@ -11,14 +11,14 @@ run named is the one that made the figure.
 |---|---|---|---|
 | DR1 | a1 = 0.5 clips OTA1 (y1 to +-0.68 V) | loop equations stepped by `python3 -m sizing.fom` (state peaks printed); `mod` prints `y1_peak_*_v` of the transistor run; `mod` at ss_cold (row `conversion`) | a1 = 0.25 (Ci1 = 24 units), int2 with separate y1 and DAC capacitors (sc2). Stepped loop, -6 dBFS tone: abs(y1) 0.338 V, abs(y2) 0.255 V. Transistor peaks and ss_cold conversion: README. |
 | DR2 | minimum-L pair: plain folded cascode may miss 60 dB | `ota1` bench (`gain_db`) at every corner; the sizing tables' gm/gds of the cascode device | the tables give 47.8 dB for a plain cascode, 72.4 dB boosted: ota1's NMOS cascodes are gain-boosted. Bench, least gain over +-0.34 V: 73.1 (tt), 66.9 (ss_cold), 71.1 dB (ff_hot), 66.5 dB at ff, 1.08 V, 105 C. |
-| DR3 | whole-macro transients may take 12-45 min | a 10-cycle whole-macro transient at tt, timed; each conversion run's time in the sign-off run; whole-CI time | held, and still open: 91.6 s for 10 cycles at 1e-4; each conversion of the sign-off run of commit 122d68c took 29 min, the run 30.3 min (README). A tolerance of 1e-3 was 3.4 times faster but ngspice stopped most 1e-3 decks (docs/failures.md). Inputs run in parallel; wake-up, power-down and active current come from their own bench. |
+| DR3 | whole-macro transients may take 12-45 min | a 10-cycle whole-macro transient at tt, timed; each conversion run's time in the sign-off run; whole-CI time | held, and still open: 91.6 s for 10 cycles at 1e-4; each conversion of the sign-off run of commit 122d68c took 29 min, the run 30.3 min; CI on a clean clone of 8e88b7a took 27.5 min, its conversions 26.4 to 26.7 min (README). One conversion within 10 min is not met (signoff/pending, conversion-time). A tolerance of 1e-3 was 3.4 times faster but ngspice stopped most 1e-3 decks (docs/failures.md). Inputs run in parallel; wake-up, power-down and active current come from their own bench. |
 | DR4 | the FoM peak breaks Cp <= 0.4 Cs1 | `python3 -m sizing.fom` prints Cp and beta at the chosen point; `tests/test_sizing.py` | chosen point A = 160 um2, x = 0.57: Cp = 374 fF (limit 600 fF), beta = 0.762; the unconstrained peak is at x = 0.77, and headroom at ff, 105 C, 1.08 V limits x |
 | DR5 | the settling budget summed to 177 ns | `int1` bench at ss_cold | settle_pct 0.000055% at ss_cold (limit 0.05%), sign-off run of commit 122d68c |
 | DR6 | a CMFB node held at a transient's average leaves the CM loop open | `ota1`, `ota2`, `noise` benches set the held voltage by a DC-only servo and print the output CM error; no value beyond 5 mV | output CM error below 1e-5 mV (ota1, ota2) and 0.021 mV or less (noise) at tt, ss_cold, ff_hot. A stepped search was tried first and failed (docs/failures.md). |
 | DR7 | resetting by shorting Ci cuts the pair off | `wake` prints `sum_cm_err_mv` (summing-node CM against vcmi at the first bit after READY) | -1.41 mV (tt), -1.56 mV (ss_cold), -1.23 mV (ff_hot): within 10 mV (sign-off run of commit 122d68c) |
 | DR8 | flicker was referred with (1 + Cp/Cs1) | `noise` prints each term; flicker referred with a factor of 1 (network B of `benches/noise.sp`) | terms printed at every corner |
 | DR9 | headroom only checked at ss_cold | crossing runs of `ota1` and `int1` at ff, 105 C, 1.08 V | open: the crossings are a later step (listed in signoff/pending as `crossings`); int1 at ff, 1.08 V, 105 C was run once: settle_pct 0.000047% |
-| DR10 | wake = max(...) passes a too-short count | `wake` prints no value unless the bias is within 1% and reset is released at the first bit after READY; `make dr10` (`tests/dr10.sh`) runs `wake` at tt on a copy with N_WAKE = 4 (`tests/cases/n_wake_4.patch`) | the condition is in the bench and printed (`bias_err1_pct`), but the N_WAKE = 4 run gave wake_us 2.50 and 3.42 us with the bias within 0.52% at the first bit: this bias settles in about 2 us, so 4 cycles are enough at tt, and the run did not show the bench refusing a short count. Still open: a count short of the bias's settling (N_WAKE = 1), or the slowest crossing (ss, 1.08 V, 105 C: 2.7 us), is not run. |
+| DR10 | wake = max(...) passes a too-short count | `wake` prints no value unless the bias is within 1% and reset is released at the first bit after READY; `make dr10` (`tests/dr10.sh`) runs `wake` at tt on a copy with N_WAKE = 4 (`tests/cases/n_wake_4.patch`) | the condition is in the bench and printed (`bias_err1_pct`), but the N_WAKE = 4 run (made with the earlier, eight-flip-flop sequencer; not rerun since the sequencer lost a flip-flop, which keeps its timing) gave wake_us 2.50 and 3.42 us with the bias within 0.52% at the first bit: this bias settles in about 2 us, so 4 cycles are enough at tt, and the run did not show the bench refusing a short count. Still open: a count short of the bias's settling (N_WAKE = 1), or the slowest crossing (ss, 1.08 V, 105 C: 2.7 us), is not run. |
 | DR11 | start-up timed from the ramp start; slow ramps stall | `bias` bench: 1 us and 1 ms ramps timed from VDDA reaching 1.08 V, and PD release; a copy with the start-up injector removed | met: worst 2.03 (tt), 0.96 (ss_cold), 2.00 us (ff_hot), limit 10 us; without the injector the bench printed no start-up figure |
 | R2-1 | PD with the clock stopped is never seen by seq | `rtl/seq.sv` clears every flip-flop asynchronously on PD; `wake` stops CLK before PD rises and restarts it after PD falls, and prints the second wake only if READY is low after the restart | fixed: READY at 5.9e-8 V after the restart at tt, second wake-up 11.24 us at tt, ss_cold and ff_hot (sign-off run of commit 122d68c) |
 | R2-2 | the int1 settling error was read against an unsettled final value | `int1` bench: the measured p2 is stretched to 2.3 us, the final value is taken at its end after checking the output has stopped moving, the error at 175 ns | fixed in the bench; figures in the DR5 row |
