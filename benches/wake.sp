@@ -3,7 +3,9 @@
 *   wake_us    PD release to the first bit after READY (twice: with the clock
 *              running, and with the clock stopped before PD rose and restarted
 *              after PD fell); no value unless, at that bit, the bias current
-*              is within 1% of its final value and the integrator reset is released
+*              is within 1% of its final value, the integrator reset is released
+*              and the first integrator's summing nodes sit at vcmi within
+*              10 mV in common mode (design review DR7, DR10)
 *   active_ma  VDDA + VDDD current while converting, 10 cycles after READY
 *   pd_ua      VDDA current after 1 ms of power-down entered from conversion
 *              with the clock stopped; no value unless it has stopped moving
@@ -94,7 +96,9 @@ echo bias_err1_pct = $&ib_err1
 echo sum_cm_err_mv = $&scm_err1
 if ib_err1 < 1
   if rst_bit1 < vh
-    echo wake_us = $&wake1
+    if abs(scm_err1) < 10
+      echo wake_us = $&wake1
+    end
   end
 end
 * ---- active current, 10 cycles after the first bit ----
@@ -138,12 +142,19 @@ let t_fin2 = tend - 2e-6
 meas tran ib_bit2 find @n.xdut.xbias.xo1c.nsg13_lv_pmos[ids] at=$&t_bit2
 meas tran ib_fin2 avg @n.xdut.xbias.xo1c.nsg13_lv_pmos[ids] from=$&t_fin2 to=$&tend
 meas tran rst_bit2 find v(xdut.rst) at=$&t_bit2
+meas tran scp_bit2 find v(xdut.xint1.sump) at=$&t_bit2
+meas tran scn_bit2 find v(xdut.xint1.sumn) at=$&t_bit2
+meas tran vcmi_bit2 find v(xdut.vcmi) at=$&t_bit2
 let ib_err2 = 100 * abs(ib_bit2 / ib_fin2 - 1)
+let scm_err2 = 1000 * ((scp_bit2 + scn_bit2) / 2 - vcmi_bit2)
 echo bias_err2_pct = $&ib_err2
+echo sum_cm_err2_mv = $&scm_err2
 if ib_err2 < 1
   if rst_bit2 < vh
     if ready_at_restart < vh
-      echo wake_us = $&wake2
+      if abs(scm_err2) < 10
+        echo wake_us = $&wake2
+      end
     end
   end
 end

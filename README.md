@@ -62,7 +62,11 @@ same held bit (docs/failures.md). The integrator outputs stay within
 `mod` also prints the peak over every time point, 0.55 V, a spike as the
 references connect at the start of phase 2. Wake-up is printed twice: with
 the clock running, and with the clock stopped before PD rose and restarted
-1 us after PD fell. ota2's gain (no row of its own) is 68.6, 58.6 and
+1 us after PD fell; each only if, at the first bit after READY, the bias
+is within 1% of its final value, the integrators are out of reset and
+their summing nodes sit at vcmi within 10 mV (design review DR7, DR10;
+the 10 mV condition was added after the run above, and `wake` at tt gave
+the same figures with it). ota2's gain (no row of its own) is 68.6, 58.6 and
 69.7 dB. The model's rows, the sequencer's bench and flow, and the parts
 not built yet stand in `signoff/pending`.
 

@@ -15,10 +15,10 @@ run named is the one that made the figure.
 | DR4 | the FoM peak breaks Cp <= 0.4 Cs1 | `python3 -m sizing.fom` prints Cp and beta at the chosen point; `tests/test_sizing.py` | chosen point A = 160 um2, x = 0.57: Cp = 374 fF (limit 600 fF), beta = 0.762; the unconstrained peak is at x = 0.77, and headroom at ff, 105 C, 1.08 V limits x |
 | DR5 | the settling budget summed to 177 ns | `int1` bench at ss_cold | settle_pct 0.000055% at ss_cold (limit 0.05%), sign-off run of commit 122d68c |
 | DR6 | a CMFB node held at a transient's average leaves the CM loop open | `ota1`, `ota2`, `noise` benches set the held voltage by a DC-only servo and print the output CM error; no value beyond 5 mV | output CM error below 1e-5 mV (ota1, ota2) and 0.021 mV or less (noise) at tt, ss_cold, ff_hot. A stepped search was tried first and failed (docs/failures.md). |
-| DR7 | resetting by shorting Ci cuts the pair off | `wake` prints `sum_cm_err_mv` (summing-node CM against vcmi at the first bit after READY) | -1.41 mV (tt), -1.56 mV (ss_cold), -1.23 mV (ff_hot): within 10 mV (sign-off run of commit 122d68c) |
+| DR7 | resetting by shorting Ci cuts the pair off | `wake` prints `sum_cm_err_mv` (summing-node CM against vcmi at the first bit after READY, for each wake-up) and gives no wake-up time beyond 10 mV | -1.41 mV (tt), -1.56 mV (ss_cold), -1.23 mV (ff_hot) at the first wake-up (sign-off run of commit 122d68c); -2.67 mV at the second wake-up at tt (`signoff sim ... wake --corner tt` with the 10 mV condition) |
 | DR8 | flicker was referred with (1 + Cp/Cs1) | `noise` prints each term; flicker referred with a factor of 1 (network B of `benches/noise.sp`) | terms printed at every corner |
 | DR9 | headroom only checked at ss_cold | crossing runs of `ota1` and `int1` at ff, 105 C, 1.08 V | open: the crossings are a later step (listed in signoff/pending as `crossings`); int1 at ff, 1.08 V, 105 C was run once: settle_pct 0.000047% |
-| DR10 | wake = max(...) passes a too-short count | `wake` prints no value unless the bias is within 1% and reset is released at the first bit after READY; `make dr10` (`tests/dr10.sh`) runs `wake` at tt on a copy with N_WAKE = 4 (`tests/cases/n_wake_4.patch`) | the condition is in the bench and printed (`bias_err1_pct`), but the N_WAKE = 4 run (made with the earlier, eight-flip-flop sequencer; not rerun since the sequencer lost a flip-flop, which keeps its timing) gave wake_us 2.50 and 3.42 us with the bias within 0.52% at the first bit: this bias settles in about 2 us, so 4 cycles are enough at tt, and the run did not show the bench refusing a short count. Still open: a count short of the bias's settling (N_WAKE = 1), or the slowest crossing (ss, 1.08 V, 105 C: 2.7 us), is not run. |
+| DR10 | wake = max(...) passes a too-short count | `wake` prints no value unless, at the first bit after READY, the bias is within 1%, the reset is released and the summing nodes sit at vcmi within 10 mV (DR7); `make dr10` (`tests/dr10.sh`) runs `wake` at tt on a copy with N_WAKE = 4 (`tests/cases/n_wake_4.patch`) | met: in the N_WAKE = 4 run the bias was already within 0.52% (this bias settles in about 2 us), so the bias condition alone let it through (wake_us 2.50 and 3.42 us before the summing-node condition was added); with it, the summing nodes were 56.9 and 39.0 mV from vcmi and no wake-up time was printed (`dr10: PASS`) |
 | DR11 | start-up timed from the ramp start; slow ramps stall | `bias` bench: 1 us and 1 ms ramps timed from VDDA reaching 1.08 V, and PD release; a copy with the start-up injector removed | met: worst 2.03 (tt), 0.96 (ss_cold), 2.00 us (ff_hot), limit 10 us; without the injector the bench printed no start-up figure |
 | R2-1 | PD with the clock stopped is never seen by seq | `rtl/seq.sv` clears every flip-flop asynchronously on PD; `wake` stops CLK before PD rises and restarts it after PD falls, and prints the second wake only if READY is low after the restart | fixed: READY at 5.9e-8 V after the restart at tt, second wake-up 11.24 us at tt, ss_cold and ff_hot (sign-off run of commit 122d68c) |
 | R2-2 | the int1 settling error was read against an unsettled final value | `int1` bench: the measured p2 is stretched to 2.3 us, the final value is taken at its end after checking the output has stopped moving, the error at 175 ns | fixed in the bench; figures in the DR5 row |
