@@ -83,9 +83,11 @@ within 10 min (listed in signoff/pending as conversion-time). A tolerance of 1e-
 faster, but ngspice stopped 12 of the first 14 tt conversions there with
 "timestep too small" (cause not found, docs/failures.md), so the bench
 runs at 1e-4; `mod` runs a deck that stops again with other time steps.
-The whole of CI (`.ci/run` on a clean clone of 8e88b7a, empty HOME, this
-machine's 8 cores): 1651 s, 27.5 min, with each of the six conversions
-taking 26.4 to 26.7 min.
+The whole of CI (`.ci/run` on a clean clone, empty HOME, this machine's
+8 cores, nothing else running): 1651 s (27.5 min) on 8e88b7a, each of the
+six conversions taking 26.4 to 26.7 min; 1808 s (30.1 min) on e1f862b,
+the conversions 28.3 to 29.1 min. So CI sits at its 30 min target, the
+conversions setting its length.
 
 ## Set-up
 
