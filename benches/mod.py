@@ -19,9 +19,9 @@ Simulation: a relative tolerance of 1e-4 (ATTEMPTS below), with three
 corners inside each 1 ns clock edge (benches/clock.py), which the
 sequencer's flip-flops need to count right at looser tolerances; the bench
 checks that READY rose on the edge the sequencer's count gives, and gives
-no figure otherwise. Output is
-written at ngspice's own time points (`.options interp` wrote values of
-tens of volts between them: docs/failures.md).
+no figure otherwise. Output is written at ngspice's own time points
+(`.options interp` wrote values of tens of volts between them:
+docs/failures.md).
 """
 
 import os
@@ -106,8 +106,13 @@ def parents_text():
 
 
 def end_time():
-    # 2 synchroniser cycles and N_WAKE = 24 before READY, 200 bits after it, and margin
-    return PD_RELEASE + (2 + 24 + 2 + modmeas.CYCLES + 6) * PERIOD
+    # 2 synchroniser cycles and N_WAKE before READY, 200 bits after it, and margin
+    return PD_RELEASE + (2 + n_wake() + 2 + modmeas.CYCLES + 6) * PERIOD
+
+
+def sample_times(t_end):
+    """The times at which DOUT and READY are read: 5 ns before each falling CLK edge."""
+    return DELAY + PERIOD / 2 - 5e-9 + PERIOD * np.arange(int(t_end / PERIOD))
 
 
 def deck(vin, header, netlist, parents, out, option, factor, grid=False):
@@ -192,7 +197,7 @@ def main():
 
     with ThreadPoolExecutor(len(INPUTS)) as pool:
         done = dict(zip(INPUTS, pool.map(convert, INPUTS)))
-    samples = DELAY + PERIOD / 2 - 5e-9 + PERIOD * np.arange(int(end_time() / PERIOD))
+    samples = sample_times(end_time())
     errors = {}
     for name, vin in INPUTS.items():
         times, dout, ready, y1, y2 = read_waves(folder / f"mod_{name}.txt")

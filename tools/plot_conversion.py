@@ -28,7 +28,7 @@ def cycles(path, vin, vddd=1.2):
     """Per-cycle states, bits and the sinc2 average of one run."""
     times, dout, ready, y1, y2 = mod.read_waves(path)
     period = mod.PERIOD
-    samples = mod.DELAY + period / 2 - 5e-9 + period * np.arange(int(mod.end_time() / period))
+    samples = mod.sample_times(mod.end_time())
     samples = samples[samples < times[-1]]
     bits, first = modmeas.bits_after_ready(times, dout, ready, samples, vddd)
     ends = mod.DELAY + period * np.arange(1, samples.size) - 3e-9   # ends of phase 2

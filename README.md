@@ -86,7 +86,8 @@ runs at 1e-4; `mod` runs a deck that stops again with other time steps.
 The whole of CI (`.ci/run` on a clean clone, empty HOME, this machine's
 8 cores, nothing else running): 1651 s (27.5 min) on 8e88b7a, each of the
 six conversions taking 26.4 to 26.7 min; 1808 s (30.1 min) on e1f862b,
-the conversions 28.3 to 29.1 min. So CI sits at its 30 min target, the
+the conversions 28.3 to 29.1 min; 1896 s (31.6 min) on ea1d698. So CI
+sits at or just over its 30 min target (listed in signoff/pending), the
 conversions setting its length.
 
 ## Set-up

@@ -11,7 +11,7 @@ run named is the one that made the figure.
 |---|---|---|---|
 | DR1 | a1 = 0.5 clips OTA1 (y1 to +-0.68 V) | loop equations stepped by `python3 -m sizing.fom` (state peaks printed); `mod` prints `y1_peak_*_v` of the transistor run; `mod` at ss_cold (row `conversion`) | a1 = 0.25 (Ci1 = 24 units), int2 with separate y1 and DAC capacitors (sc2). Stepped loop, -6 dBFS tone: abs(y1) 0.338 V, abs(y2) 0.255 V. Transistor peaks and ss_cold conversion: README. |
 | DR2 | minimum-L pair: plain folded cascode may miss 60 dB | `ota1` bench (`gain_db`) at every corner; the sizing tables' gm/gds of the cascode device | the tables give 47.8 dB for a plain cascode, 72.4 dB boosted: ota1's NMOS cascodes are gain-boosted. Bench, least gain over +-0.34 V: 73.1 (tt), 66.9 (ss_cold), 71.1 dB (ff_hot), 66.5 dB at ff, 1.08 V, 105 C. |
-| DR3 | whole-macro transients may take 12-45 min | a 10-cycle whole-macro transient at tt, timed; each conversion run's time in the sign-off run; whole-CI time | held, and still open: 91.6 s for 10 cycles at 1e-4; each conversion of the sign-off run of commit 122d68c took 29 min, the run 30.3 min; CI on clean clones took 27.5 min (8e88b7a) and 30.1 min (e1f862b), its conversions 26.4 to 29.1 min (README). One conversion within 10 min is not met (signoff/pending, conversion-time). A tolerance of 1e-3 was 3.4 times faster but ngspice stopped most 1e-3 decks (docs/failures.md). Inputs run in parallel; wake-up, power-down and active current come from their own bench. |
+| DR3 | whole-macro transients may take 12-45 min | a 10-cycle whole-macro transient at tt, timed; each conversion run's time in the sign-off run; whole-CI time | held, and still open: 91.6 s for 10 cycles at 1e-4; each conversion of the sign-off run of commit 122d68c took 29 min, the run 30.3 min; CI on clean clones took 27.5 min (8e88b7a), 30.1 min (e1f862b) and 31.6 min (ea1d698), its conversions 26.4 to 29.1 min (README). One conversion within 10 min is not met (signoff/pending, conversion-time). A tolerance of 1e-3 was 3.4 times faster but ngspice stopped most 1e-3 decks (docs/failures.md). Inputs run in parallel; wake-up, power-down and active current come from their own bench. |
 | DR4 | the FoM peak breaks Cp <= 0.4 Cs1 | `python3 -m sizing.fom` prints Cp and beta at the chosen point; `tests/test_sizing.py` | chosen point A = 160 um2, x = 0.57: Cp = 374 fF (limit 600 fF), beta = 0.762; the unconstrained peak is at x = 0.77, and headroom at ff, 105 C, 1.08 V limits x |
 | DR5 | the settling budget summed to 177 ns | `int1` bench at ss_cold | settle_pct 0.000055% at ss_cold (limit 0.05%), sign-off run of commit 122d68c |
 | DR6 | a CMFB node held at a transient's average leaves the CM loop open | `ota1`, `ota2`, `noise` benches set the held voltage by a DC-only servo and print the output CM error; no value beyond 5 mV | output CM error below 1e-5 mV (ota1, ota2) and 0.021 mV or less (noise) at tt, ss_cold, ff_hot. A stepped search was tried first and failed (docs/failures.md). |
