@@ -141,22 +141,25 @@ of the whole macro over 19.2 cycles took 42.6 s against 144 s at the old
 settings (five runs sharing the machine), with the integrator steps of the
 two runs agreeing within 0.4 mV in 62.5 mV. But ngspice stopped most
 conversions at 1e-3 (next entry), so the bench is back at 1e-4.
-Kept: one shared reset inverter in the sequencer (384 transistors) and
-the edge corners. A sequencer with READY decoded from the count (334
-transistors) was used for a while and given up (next entry).
+Kept: a sequencer with one flip-flop fewer (READY decoded from the
+count; see the next entry) and one shared reset inverter, 334
+transistors; the edge corners.
 Still open: the conversion time (README, simulation time).
 
-## READY decoded from the count could glitch
+## READY decoded from the count can glitch (open)
 
 Seen: reading rtl/seq.sv again after the sign-off run of 122d68c and the
-CI runs of 8e88b7a to ea1d698, which used it: READY and rst_int were the
-decode count == 24 of the wake count. On the step from 15 (01111) to 16
+CI runs of 8e88b7a to ea1d698: READY and rst_int are the decode
+count == 24 of the wake count. On the step from 15 (01111) to 16
 (10000), if the top bit rises before the three low bits fall, the count
-passes through 11000 for a moment and the decode pulses high, on the pin
-and on every integrator reset switch. No run showed it; none looked.
-Fix: READY and rst_int come from a flip-flop of their own again (run),
-as before that change; the shared reset inverter stays. Figures of the
-runs named above were made with the decoded version.
+passes through 11000 for a moment and the decode can pulse high, on the
+pin and on every integrator reset switch. No run showed it; none looked.
+Tried: READY and rst_int from a flip-flop of their own again (384
+transistors). With that netlist, CI on a clean clone had ngspice stop the
+tt wake bench in all three attempts ("timestep too small" at 21.0, 9.0
+and 3.1 us) and one tt conversion deck at 87.9 us, with no time left to
+rerun; the change was taken back.
+Open: listed in signoff/pending (seq-ready-glitch).
 
 ## `.options interp` wrote values of tens of volts
 
