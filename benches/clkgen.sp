@@ -11,24 +11,34 @@ Mimbit clkgen bench: non-overlap, delays, VDDD current and the power-down state
 *   iddd_ua        mean VDDD current over two cycles (clkgen alone)
 *   pd_max_mv      the highest of p1, p2, p1d, p2d, dp, dn, cmpclk once en is
 *                  low (power-down)
+*   hold_dp_mv     the highest dp, and hold_dn_drop_mv the deepest fall of dn
+*                  below VDDD, in the p2 during which q flips 2 ns after CLK
+*                  falls (a decision moving as the comparator resets, design
+*                  review RV2): the held bit must keep dp low and dn high
+*                  until p2d falls; hold_next_dp_mv is dp in the next p2,
+*                  where the flip counts (it must be high)
 * Loads: the real int1 (ota1 with its CMFB switches, sc1) and int2's sc2, and
 * the kit's cparasitic for what is not here: ~300 um of top-level wiring per
 * phase line (~0.1 fF/um, 30 fF), ota2's CMFB switches (15 fF per phase, an
 * allowance like ota1's) and the comparator's clock input (20 fF).
-* q = 1 for the first half of the run and 0 after, so both dp and dn switch.
-* CLK through 50 Ohm with 1 ns edges. en (pdb) is high from the start (CLK
-* low: p2 is on, so the capacitor nodes have a DC path at the operating
-* point) and falls at 1.0 us.
+* q = 1 until 600 ns and 0 after, so both dp and dn switch; q flips back to 1
+* 2 ns after CLK's fall at 996.6 ns. CLK through 50 Ohm with 1 ns edges. en
+* (pdb) is high from the start (CLK low: p2 is on, so the capacitor nodes
+* have a DC path at the operating point) and falls at 1.4 us. ib and vcmi
+* come from the bias block, as in the macro.
 
-* A 1 TOhm shunt on every node: the bottom plates that sc2 shorts together
-* float as a pair in each phase (capacitors and off switches only), and the
-* operating point fails at ss_cold without a DC path. 1 TOhm moves the summing
-* nodes by well under a microvolt.
-.option rshunt=1e12
+* A shunt on every node: the bottom plates that sc2 shorts together float as
+* a pair in each phase (capacitors and off switches only), and the operating
+* point fails at ss_cold without a DC path. With the bias block in the bench,
+* 1 TOhm (the sign-off options' value) was too little at ss_cold (gmin and
+* source stepping failed, then the transient operating point); 100 GOhm, as
+* in the int1 bench, moves the summing nodes by well under a microvolt.
+.option rshunt=1e11
 
 .include spice/int1.spice
 .include spice/clkgen.spice
 .include spice/sc2.spice
+.include spice/bias.spice
 
 .param vddd=1.2
 .param tper=390.625n thalf=195.3125n tdel=20n
@@ -47,17 +57,16 @@ Vrefn refn_s 0 0.35
 Rrefn refn_s vrefn 100
 Vvcm vcm_s 0 0.6
 Rvcm vcm_s vcm 100
-Vvcmi vcmi_s 0 0.25
-Rvcmi vcmi_s vcmi 1k
-Iib vdda ib 10u
+Xbias vdda 0 pdb ib ib2 vcmi bias
+Xl2 ib2 ib2 0 0 sg13_lv_nmos w=3.58u l=1u
 
 Vclk clk_s 0 pulse(0 {vddd} {tdel} 1n 1n {thalf-1n} {tper})
 Rclk clk_s clk 50
-Ven en_s 0 pwl(0 {vddd} 1000n {vddd} 1001n 0)
+Ven en_s 0 pwl(0 {vddd} 1400n {vddd} 1401n 0)
 Ren en_s pdb 50
-Vq q_s 0 pwl(0 {vddd} 600n {vddd} 601n 0)
+Vq q_s 0 pwl(0 {vddd} 600n {vddd} 601n 0 998.6n 0 999.6n {vddd})
 Rq q_s q 50
-Vqb qb_s 0 pwl(0 0 600n 0 601n {vddd})
+Vqb qb_s 0 pwl(0 0 600n 0 601n {vddd} 998.6n {vddd} 999.6n 0)
 Rqb qb_s qb 50
 Vrst rst_s 0 0
 Rrst rst_s rst 50
@@ -88,7 +97,7 @@ Xa2 p2 0 cparasitic c=15f
 * the comparator's clock input: 20 fF
 Xa3 cmpclk 0 cparasitic c=20f
 
-.tran 0.05n 1200n 0 0.2n
+.tran 0.05n 1600n 0 0.2n
 .save v(p1) v(p2) v(p1d) v(p2d) v(dp) v(dn) v(cmpclk) i(vmeas)
 
 * Edges by window: CLK rises at 20n + k*tper and falls half a period later.
@@ -114,11 +123,19 @@ Xa3 cmpclk 0 cparasitic c=20f
 .meas tran cmp_fall_ns param='1e9*cmpf'
 .meas tran iavg avg i(vmeas) from={tdel+tper} to={tdel+3*tper}
 .meas tran iddd_ua param='1e6*iavg'
-.meas tran pdp1 max v(p1) from=1010n to=1200n
-.meas tran pdp2 max v(p2) from=1010n to=1200n
-.meas tran pdp1d max v(p1d) from=1010n to=1200n
-.meas tran pdp2d max v(p2d) from=1010n to=1200n
-.meas tran pddp max v(dp) from=1010n to=1200n
-.meas tran pddn max v(dn) from=1010n to=1200n
-.meas tran pdcmp max v(cmpclk) from=1010n to=1200n
+.meas tran pdp1 max v(p1) from=1410n to=1600n
+.meas tran pdp2 max v(p2) from=1410n to=1600n
+.meas tran pdp1d max v(p1d) from=1410n to=1600n
+.meas tran pdp2d max v(p2d) from=1410n to=1600n
+.meas tran pddp max v(dp) from=1410n to=1600n
+.meas tran pddn max v(dn) from=1410n to=1600n
+.meas tran pdcmp max v(cmpclk) from=1410n to=1600n
+* RV2: q flips 2 ns after CLK falls at 996.6 ns; the p2 that follows (to
+* CLK's rise at 1191.4 ns and p2d's fall after it) must keep the held bit 0
+.meas tran hdp max v(dp) from=996.6n to=1195n
+.meas tran hdn min v(dn) from=1005n to=1191n
+.meas tran hold_dp_mv param='1e3*hdp'
+.meas tran hold_dn_drop_mv param='1e3*(vddd-hdn)'
+.meas tran hndp max v(dp) from=1390n to=1395n
+.meas tran hold_next_dp_mv param='1e3*hndp'
 .meas tran pd_max_mv param='1e3*max(max(max(pdp1,pdp2),max(pdp1d,pdp2d)),max(max(pddp,pddn),pdcmp))'

@@ -29,9 +29,12 @@
 *       ratio is the node-to-node transfer with the loop's real loading.
 *   (Separate instances with a driven control node and driven outputs were tried first:
 *   the .op of the four-instance deck failed to converge at ff_hot.)
+.include spice/bias.spice
 .param vholdp=0.65
-* input common mode (vcmi from the bias block, about 0.25 V)
-.param vcmi=0.25
+* Bias: each OTA instance has a bias block of its own (spice/bias.spice),
+* which gives its ib and the input common mode vcmi (2/5 of VDDA), as in the
+* macro; a fixed bench current and vcmi read the rows at the wrong bias at
+* the extreme corners (design review RV3).
 
 * ---- supplies and bench sources (real source impedances) ----
 Vdd vdda 0 {vdd}
@@ -68,13 +71,15 @@ Clpg ocmgf 0 1e6
 Bholdg holdg 0 V = v(hga) + 1e3*(v(ocmgf) - 0.6)
 
 * ---- xg: DC gain ----
-Iibg vdda ibg 10u
+* bias block of this instance (ib1 into the OTA, ib2 into an NMOS diode like ota2's, vcmi)
+Xgbias vdda vss pdb ibg gib2 vcmig bias
+Xlg gib2 gib2 0 0 sg13_lv_nmos w=3.58u l=1u
 xg vdda vss ginp ginn goutp goutn vcm ibg p1 p2 pdb ota1
 Rhg xg.cmc holdg 1G
 Vvd vdn 0 0
-Bgn gxn 0 V = {vcmi} + 0.5*(v(goutp) - v(goutn) - v(vdn))
+Bgn gxn 0 V = v(vcmig) + 0.5*(v(goutp) - v(goutn) - v(vdn))
 Vsgn gxn ginn dc 0 ac 0.5
-Bgp gxp 0 V = {vcmi} - 0.5*(v(goutp) - v(goutn) - v(vdn))
+Bgp gxp 0 V = v(vcmig) - 0.5*(v(goutp) - v(goutn) - v(vdn))
 Vsgp gxp ginp dc 0 ac -0.5
 Cwgp goutp 0 100f
 Cwgn goutn 0 100f
@@ -82,7 +87,9 @@ Cwgn goutn 0 100f
 * ---- xt: differential loop gain (Tian) in the p2 network ----
 * xt has a supply of its own so that its current can be printed
 Vddt vdda_t 0 {vdd}
-Iibt vdda ibt 10u
+* bias block of this instance, on the main supply (ib1 into the OTA, ib2 into an NMOS diode like ota2's, vcmi)
+Xtbias vdda vss pdb ibt tib2 vcmit bias
+Xlt tib2 tib2 0 0 sg13_lv_nmos w=3.58u l=1u
 xt vdda_t vss tinp tinn toutp toutn vcm ibt p1 p2 pdb ota1
 Rht xt.cmc hold 1G
 * Ci1 (24 units) and Cs1 (6 units) of 250 fF cap_cmim, top plate to the summing node
@@ -97,9 +104,9 @@ Cwtp toutp 0 100f
 Cwtn toutn 0 100f
 * DC of the summing nodes: 100 MOhm from an ideal differential servo that holds the inputs
 * at vcmi and the differential output near zero (pole near 200 Hz, far below the crossover)
-Btdp tdp 0 V = {vcmi} + 0.5*(v(toutp) - v(toutn))
+Btdp tdp 0 V = v(vcmit) + 0.5*(v(toutp) - v(toutn))
 Rtdp tdp tsump 100MEG
-Btdn tdn 0 V = {vcmi} - 0.5*(v(toutp) - v(toutn))
+Btdn tdn 0 V = v(vcmit) - 0.5*(v(toutp) - v(toutn))
 Rtdn tdn tsumn 100MEG
 * Tian probes: sump drives inn, sumn drives inp (docs/interfaces.md); differential injection
 Vinjp tsump txp dc 0 ac 0

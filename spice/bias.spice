@@ -4,8 +4,8 @@
 * Ports: vdda vss pdb ib1 ib2 vcmi
 *   ib1  sources 10 uA (tt) from VDDA into ota1's ib port (an NMOS diode there)
 *   ib2  sources 5 uA (tt) into ota2's ib port
-*   vcmi OTA input common mode, about 0.25 V, I*R on a kit rhigh resistor with
-*        a 5 pF MIM decoupling capacitor
+*   vcmi OTA input common mode, 2/5 of VDDA (0.43-0.53 V) from a divider of
+*        kit rhigh units with a 5 pF MIM decoupling capacitor
 *   pdb  high = active; low = every VDDA-to-VSS path off, ib1/ib2/vcmi low
 *
 * Core: NMOS pair M1 (diode) / M2 (4x, source resistor R), PMOS mirror M3/M4.
@@ -109,17 +109,34 @@ XO1c ib1 pc o1 vdda sg13_lv_pmos w=16u l=2u m=4 as=0
 * ib2 = 2 units (5 uA at tt)
 XO2 o2 pb vdda vdda sg13_lv_pmos w=16u l=2u m=2 as=0
 XO2c ib2 pc o2 vdda sg13_lv_pmos w=16u l=2u m=2 as=0
-* vcmi = 2 units (5 uA) into Rv
-XO3 o3 pb vdda vdda sg13_lv_pmos w=16u l=2u m=2 as=0
-XO3c vcmi pc o3 vdda sg13_lv_pmos w=16u l=2u m=2 as=0
-* Rv: ~46 kOhm rhigh (its -2300 ppm/K offsets the current's rise with
-* temperature): vcmi 0.257 V (tt), 0.234 V (ss_cold), 0.255 V (ff_hot); at the
-* crossings 0.187 V (ff, -40 C, 1.32 V) to 0.319 V (ss, 105 C, 1.08 V)
-XRv vcmi vss vss rhigh w=0.5u l=15.5u
+* vcmi: 2/5 of VDDA, from a divider of five equal rhigh units (two below,
+* three above) behind a PMOS header that PD opens (vcmi falls to VSS in
+* power-down). Why a ratio of the supply and not a bias current times a
+* resistor (the first version: 5 uA into a 46 kOhm rhigh, 0.187 V at ff,
+* -40 C, 1.32 V to 0.319 V at ss, 105 C, 1.08 V): when the reference
+* connects in p2, a bottom plate steps by up to 0.5 V and the summing node
+* follows by about 0.35 V before the OTA answers (int1 bench, steps of
+* u - v VR = 1.0 V); with the first vcmi the summing nodes fell to -0.12 V
+* at ff, -40 C, 1.32 V (design review RV1). vcmi must rise with the supply
+* for that, while at 1.08 V the PMOS pair's tail caps it (the pair's source
+* sits about 0.5 V above vcmi at ss, -40 C). 2/5 of VDDA gives 0.43 V at
+* 1.08 V, 0.48 V at 1.2 V and 0.53 V at 1.32 V, whatever the process and
+* temperature (the units track). A third of VDDA left the lowest summing
+* node 3 mV above VSS at ss_cold; 3/8 left 50 mV (hand runs of the int1
+* bench, build/me/rv1).
+* Units: rhigh 0.5 x 10 um, 20 squares, about 28 kOhm each (1360 Ohm/sq):
+* about 140 kOhm in all, 8.6 uA at 1.2 V.
+XRv1 vb1 vss vss rhigh w=0.5u l=10u
+XRv2 vcmi vb1 vss rhigh w=0.5u l=10u
+XRv3 vt1 vcmi vss rhigh w=0.5u l=10u
+XRv4 vt2 vt1 vss rhigh w=0.5u l=10u
+XRv5 vh vt2 vss rhigh w=0.5u l=10u
+* header: PMOS 2/0.13 (short L: the kit's highest Vth, least leakage in
+* power-down), gate pd; on-resistance about 1 kOhm at ss, -40 C, 1.08 V,
+* under 1% of the divider's top
+XPv vh pd vdda vdda sg13_lv_pmos w=2u l=0.13u as=0
 * Cv: 5.0 pF MIM, holds vcmi against the sampling switches' charge kicks
-* (time constant with Rv ~0.23 us). The bench's kick (4.5 pF moved by 0.1 V
-* each half cycle, a 0.1 V mismatch of input and reference common modes) gives
-* 53-62 mV peak-to-peak on vcmi; it is common mode to both summing nodes.
+* (time constant with the divider's 34 kOhm ~0.17 us).
 XCv vcmi vss cap_cmim w=57.7u l=57.7u
 
 .ends bias

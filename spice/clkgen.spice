@@ -5,19 +5,20 @@
 * Function (see docs/interfaces.md):
 *   CLK high -> p1, CLK low -> p2.
 *   p1  = ck  AND NOT p2d AND en      (p1 starts only after p2d has fallen)
-*   p2  = ckb AND NOT p1d AND en      (p2 starts only after p1d has fallen)
+*   p2  = ckb AND p1db AND en         (p2 starts only after p1d has fallen
+*                                      and p1db has risen)
 *   p1d = p1 OR p1_delayed            (rises with p1, falls a delay td after p1)
 *   p2d = p2 OR p2_delayed
-*   bit = q, held while CLK is low   (a latch open while ck is high)
+*   bit = q while p1 is high, held otherwise (a latch open in p1 only)
 *   dp  = p2d AND bit,  dn = p2d AND NOT bit
 *   cmpclk = p1 AND p1_delayed        (rises td after p1, falls with p1)
 * bit is also DOUT: the DAC and the output use one stored decision. The
-* latch closes at CLK's fall, four gate delays before cmpclk falls and the
+* latch closes as p1 falls, two gate delays before cmpclk falls and the
 * comparator resets, so a late or uncertain decision, or the comparator's
 * output latch moving during its reset, reaches the DAC and DOUT alike
 * (docs/failures.md: a bit that DOUT and the DAC read differently).
-* The feedback into each NOR3 is taken from the loaded p1d/p2d outputs, so the
-* non-overlap holds at the switch gates whatever the load. The delayed phases
+* The feedback into each NOR3 is taken from the loaded p2d and p1db outputs,
+* so the non-overlap holds at the switch gates whatever the load. The delayed phases
 * rise right after the early ones (only their fall must come late), so the
 * reference switches close a few gate delays after p2 rises.
 * en low (power-down) forces p1 = p2 = p1d = p2d = dp = dn = cmpclk = 0.
@@ -88,12 +89,27 @@ XMy1n1 y1 p1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0
 XMy1n2 y1 p1dl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0
 XMy1p1 y1a p1 vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
 XMy1p2 y1 p1dl y1a vddd sg13_lv_pmos w=2u l=0.13u as=0
-* p1d driver: ~180 fF (the input transmission gates' NMOS)
-XMp1dn p1d y1 vss vss sg13_lv_nmos w=3u l=0.13u as=0
+* p1d driver: ~180 fF (the input transmission gates' NMOS). Its fall, which
+* opens those gates, is slow on purpose: a weak long-L NMOS (0.5/0.5 um)
+* gives a fall of about 4 ns at tt. With the first driver's 0.3 ns fall,
+* the gates' channel charge (about 50 fF of gate on each NMOS) left through
+* the input's 1 kOhm source as a current of ~0.2 mA, the input node dipped
+* 0.19 V while the gate still conducted, and the bottom plate, then the
+* top plate (floating since p1 fell), went down with it: the top plates
+* fell 0.09 V below VSS at tt, 0.26 V at ff, -40 C, 1.32 V (int1 bench,
+* worst steps; design review RV1). A slow fall lets that charge go out
+* slowly; the sampled charge is unaffected (the top plate opened first).
+XMp1dn p1d y1 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0
 XMp1dp p1d y1 vddd vddd sg13_lv_pmos w=6u l=0.13u as=0
-* p1db driver: ~100 fF (the input transmission gates' PMOS)
+* p1db driver: ~100 fF (the input transmission gates' PMOS); its rise,
+* which opens them, slow for the same reason (PMOS 1/0.5 um)
 XMp1dbn p1db p1d vss vss sg13_lv_nmos w=2u l=0.13u as=0
-XMp1dbp p1db p1d vddd vddd sg13_lv_pmos w=4u l=0.13u as=0
+XMp1dbp p1db p1d vddd vddd sg13_lv_pmos w=1u l=0.5u as=0
+* p1dw = NOT p1db, taken from the loaded p1db line: p2 (x2 below) starts
+* only once the PMOS halves of the input gates are off too, not only the
+* NMOS halves (p1db rises after p1d has fallen, and slowly); minimum devices
+XMp1wn p1dw p1db vss vss sg13_lv_nmos w=0.5u l=0.13u as=0
+XMp1wp p1dw p1db vddd vddd sg13_lv_pmos w=1u l=0.13u as=0
 * cmpclk = AND(p1, p1dl): NAND2 then a driver for ~50 fF
 XMc1n1 c1 p1 c1a vss sg13_lv_nmos w=1u l=0.13u as=0
 XMc1n2 c1a p1dl vss vss sg13_lv_nmos w=1u l=0.13u as=0
@@ -104,10 +120,10 @@ XMcmp cmpclk c1 vddd vddd sg13_lv_pmos w=3u l=0.13u as=0
 
 * ---- phase 2 (mirror of phase 1) -------------------------------------------
 XMx2n1 x2 ck vss vss sg13_lv_nmos w=0.5u l=0.13u as=0
-XMx2n2 x2 p1d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0
+XMx2n2 x2 p1dw vss vss sg13_lv_nmos w=0.5u l=0.13u as=0
 XMx2n3 x2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0
 XMx2p1 x2a ck vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
-XMx2p2 x2b p1d x2a vddd sg13_lv_pmos w=2u l=0.13u as=0
+XMx2p2 x2b p1dw x2a vddd sg13_lv_pmos w=2u l=0.13u as=0
 XMx2p3 x2 enb x2b vddd sg13_lv_pmos w=2u l=0.13u as=0
 XMp2bn p2b x2 vss vss sg13_lv_nmos w=1u l=0.13u as=0
 XMp2bp p2b x2 vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
@@ -129,11 +145,15 @@ XMp2dp p2d y2 vddd vddd sg13_lv_pmos w=4u l=0.13u as=0
 XMp2dbn p2db p2d vss vss sg13_lv_nmos w=1.5u l=0.13u as=0
 XMp2dbp p2db p2d vddd vddd sg13_lv_pmos w=3u l=0.13u as=0
 
-* ---- the decision's hold latch: open while ck is high, closed while low ----
-* transmission gate q -> m while ck is high, minimum devices (m drives one
+* ---- the decision's hold latch: open while p1 is high, closed otherwise ----
+* Open only in p1, which starts after p2d has fallen, so bit cannot change
+* while dp/dn still connect the references (with ck the latch opened at
+* CLK's rise while p2d was still high: design review RV2). It closes as p1
+* falls, before cmpclk falls and the comparator resets.
+* transmission gate q -> m while p1 is high, minimum devices (m drives one
 * inverter gate)
-XMhin m ck q vss sg13_lv_nmos w=0.5u l=0.13u as=0
-XMhip m ckb q vddd sg13_lv_pmos w=1u l=0.13u as=0
+XMhin m p1 q vss sg13_lv_nmos w=0.5u l=0.13u as=0
+XMhip m p1b q vddd sg13_lv_pmos w=1u l=0.13u as=0
 * bitb = NOT m: drives dnb's NAND2 (~12 fF) and the output inverter
 XMh1n bitb m vss vss sg13_lv_nmos w=1u l=0.13u as=0
 XMh1p bitb m vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
@@ -141,9 +161,9 @@ XMh1p bitb m vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
 * wire to it, and the feedback gate
 XMh2n bit bitb vss vss sg13_lv_nmos w=1u l=0.13u as=0
 XMh2p bit bitb vddd vddd sg13_lv_pmos w=2u l=0.13u as=0
-* feedback transmission gate bit -> m while ck is low (holds the decision)
-XMhfn m ckb bit vss sg13_lv_nmos w=0.5u l=0.13u as=0
-XMhfp m ck bit vddd sg13_lv_pmos w=1u l=0.13u as=0
+* feedback transmission gate bit -> m while p1 is low (holds the decision)
+XMhfn m p1b bit vss sg13_lv_nmos w=0.5u l=0.13u as=0
+XMhfp m p1 bit vddd sg13_lv_pmos w=1u l=0.13u as=0
 
 * ---- DAC gating: dpb = NAND2(p2d, bit), dp = NOT dpb; dnb, dn from bitb ----
 * the NAND2 drives the PMOS (VREFP) switch gates directly, ~50 fF: series

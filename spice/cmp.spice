@@ -10,7 +10,10 @@
 * No static current: the only VDDA-to-VSS paths are the StrongARM stack
 * (opened by clk low in reset and by pdb low) and CMOS gates.
 *
-* Hand checks (build/, not a row bench): 1 kOhm input source resistance, clk
+* Bench: benches/cmp.sp (decisions of +-0.1 mV, +-7 mV and +-2 uV, clocked by
+* the real clkgen, the output held through the reset, resolve time,
+* kickback), in the sign-off configuration. Earlier hand checks (build/, not
+* a row bench): 1 kOhm input source resistance, clk
 * through 50 Ohm with 1 ns edges at 2.56 MHz (180 ns high), 5 fF on q and qb;
 * inp - inn alternating -1 mV / +1 mV so each decision is against the
 * previous one. Resolve time, clk rise at 45% of VDDA to q at 45%:
@@ -53,15 +56,25 @@ XR4 x2 clk vdda vdda sg13_lv_pmos w=1u l=0.13u as=0
 XP1 oa pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0
 XP2 ob pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0
 
-* ---- buffers: two minimum inverters per side, equal loads on oa and ob ----
+* ---- buffers: a minimum inverter per side (equal loads on oa and ob), then
+* a NAND2 with clk: sa = NOT(ia AND clk), sb likewise. While clk is high
+* they pass the decision to the SR latch; from clk's fall they hold sa and
+* sb high, so nothing the StrongARM does while it resets (oa and ob rising
+* from the precharge, x1/x2 sharing charge with them through XM3/XM4) can
+* set or reset the latch (design review RV2). Series NMOS at 1 um each (the
+* single inverter's 0.5 um, doubled for the stack).
 XIa1 ia oa vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0
 XIa2 ia oa vss vss sg13_lv_nmos w=0.3u l=0.13u as=0
 XIa3 sa ia vdda vdda sg13_lv_pmos w=1u l=0.13u as=0
-XIa4 sa ia vss vss sg13_lv_nmos w=0.5u l=0.13u as=0
+XIa5 sa clk vdda vdda sg13_lv_pmos w=1u l=0.13u as=0
+XIa4 sa ia sag vss sg13_lv_nmos w=1u l=0.13u as=0
+XIa6 sag clk vss vss sg13_lv_nmos w=1u l=0.13u as=0
 XIb1 ib ob vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0
 XIb2 ib ob vss vss sg13_lv_nmos w=0.3u l=0.13u as=0
 XIb3 sb ib vdda vdda sg13_lv_pmos w=1u l=0.13u as=0
-XIb4 sb ib vss vss sg13_lv_nmos w=0.5u l=0.13u as=0
+XIb5 sb clk vdda vdda sg13_lv_pmos w=1u l=0.13u as=0
+XIb4 sb ib sbg vss sg13_lv_nmos w=1u l=0.13u as=0
+XIb6 sbg clk vss vss sg13_lv_nmos w=1u l=0.13u as=0
 
 * ---- NAND SR latch (active-low set sa, reset sb) ----
 * q = NAND(sa, qb)

@@ -249,3 +249,177 @@ Fix: the benches' clock is a PWL source that lists every edge
 ss_cold wake deck that stopped at 8.21 us ran past those instants with it
 (build/me/p/P7.sp, W1.sp by hand). benches/ladder.py stays as a net: a run
 that still stops is run again with another method or step limit.
+
+## Floating and summing nodes below VSS (design review RV1)
+
+Seen: `int1` with the worst steps (u - v VR = +-0.75 and +-1.0 V, added to
+the bench for RV1), hand runs in build/me/rv1 of the bench's deck with the
+bias block feeding it: Cs1's top plates fell to -92 mV (tt), -262 mV (ff,
+-40 C, 1.32 V) and the summing nodes to -43 and -122 mV.
+Two causes, found by reading the waveforms:
+1. The top plates: the input transmission gates opened on p1d's 0.3 ns
+   fall; their channel charge left through the input's 1 kOhm source as a
+   current of about 0.2 mA, the input node dipped 0.19 V while the gate
+   still conducted, and the bottom plate, then the top plate (floating
+   since p1 fell), went down with it. Dummy switches of half size on the
+   bottom plates moved the top plates by 12 mV only (tried, not kept):
+   the charge is not the gates' split but the input's dip.
+2. The summing nodes: when the reference connects in p2, a bottom plate
+   steps by up to 0.5 V and the summing node follows by 0.27 to 0.36 V
+   before the OTA answers (it slews at its tail current); the old vcmi
+   (5 uA into a 46 kOhm rhigh) was lowest (0.187 V) exactly where the dip
+   was largest (fast, cold, 1.32 V).
+Tried for 2 and not kept: a series rppd resistor of 3.2 to 8.3 kOhm in
+each reference path (the summing nodes rose by 40-190 mV, but the
+settling error at ss_cold grew from 0.0003% to 0.035% at 4.2 kOhm, and
+the dip at ff, -40 C, 1.32 V stayed -15 mV); vcmi scaled by 1.39 and 1.55
+(the fast cold corner still at -73 and -46 mV).
+Fix: p1d's fall and p1db's rise are slow (weak long-L drivers, about
+4 ns at tt), and p2 waits for p1db (the gates' PMOS halves off too); vcmi
+is 2/5 of VDDA from a divider of rhigh units (0.43 V at 1.08 V, 0.53 V at
+1.32 V), so it rises with the supply where the dip is largest and stays
+low where the PMOS pair's tail needs the room. A third of VDDA left 3 mV
+at ss_cold, 3/8 left 50 mV. Now (schematic, `signoff sim ... int1`):
+lowest node 121 mV (tt), 78 mV (ss_cold), 175 mV (ff_hot), 80 to 165 mV
+at the crossings (docs/crossings.md).
+A first version of the slow edges gated p2 on p1d alone: p2 could start
+while the gates' PMOS halves still conducted (the input tied to the
+reference for a moment), which made the dips look smaller than they are
+(67 mV at ss_cold against 3 mV with the gating fixed).
+
+## The int1 bench's operating point fell back to a transient one
+
+Seen: with the bias block in the bench, ngspice's gmin and source stepping
+failed at ss_cold (then at tt, at ff, -40 C, 1.32 V) and it fell back to a
+transient operating point (which leaves latches in whatever state).
+Cause: nodes with no DC path but capacitors and off switches (sc2's y1
+bottom plates, shorted together in p2; the CMFB control node) and clkgen's
+hold latch, which can hold either state while the clock is low; at -40 C
+the junctions leak too little to define the floating nodes against the
+1 TOhm shunt. Nodesets on the plates, the latch and the CMFB node helped
+at one corner and not at another (hand runs).
+Fix: a 10 GOhm shunt on every node in the int1 bench (100 GOhm in the
+clkgen bench): gmin stepping converges at the three corners and the five
+crossings. Its drain on the summing nodes is common mode.
+
+## The comparator's decision moving as it resets (design review RV2)
+
+Seen in the first landing's conversion (docs/failures.md, "A bit that DOUT
+and the DAC read differently"), and not reproduced since: `cmp` (new:
+decisions of +-0.1 mV, +-7 mV and +-2 uV against the previous one, clocked
+by the real clkgen) gave no wrong decision and q moved by at most 35 mV
+through the reset at tt, ss_cold and ff_hot; the precharged side's output
+dipped 7 mV, not enough to reach the SR latch. The cause of the one seen
+move is not found; that run was at a relative tolerance of 1e-3.
+Fix: the latch's inputs are NAND2 gates with cmpclk, so nothing the
+StrongARM does while it resets can set or reset the SR latch; and
+clkgen's hold latch is open in p1 only (after p2d has fallen), so a late
+move could not reach the DAC while the references are connected. With the
+hold latch clocked by CLK instead (the planted fault
+tests/faults/clkgen_latch_on_clk.patch), the clkgen bench shows dp rising
+to 1.2 V in the p2 after a flip 2 ns after CLK's fall.
+
+## ota1's gain at two crossings, and the noise at two (open)
+
+Seen: the crossing runs (docs/crossings.md): ota1's least gain over the
+y1 swing 59.2 dB at ss, -40 C, 1.08 V with bcs passives and 59.9 dB at
+ss, 105 C, 1.08 V (row 1: 60 dB); the noise estimate 26.2 uVrms at ss,
+105 C, 1.08 V and 25.1 uVrms at ff, 105 C, 1.08 V (row 3: 25 uVrms).
+Cause: the PMOS cascode's gate sits I x R below pb on a rhigh resistor
+(Xr1): with bcs resistors and cold the top sources leave saturation (gain
+61.1 dB even at zero output), and hot at 1.08 V the cascode leaves no room
+at the top of the swing. The noise is ota1's flicker (18-21 uVrms of it),
+over its budget since the sizing (sizing/fom.py prints 16.6 uVrms at tt
+against 8).
+Tried (three attempts, hand runs in build/me/r1 with the ota1 bench): Xr1
+of 11, 14 and 17 um: ss, -40 C, bcs 59.2 / 62.9 / 65.6 dB against ss,
+105 C, 1.08 V 59.9 / 56.7 / 53.8 dB. One resistor cannot serve both.
+Open: a cascode bias that tracks the top sources' saturation voltage (a
+wide-swing replica bias) and a larger input pair or chopping for the
+flicker; listed in signoff/pending.
+
+## Simulation cost of the whole-macro runs (design review RV5): three attempts
+
+Aimed at: a conversion (`mod`, about 234 cycles) within 8 min and a wake
+run within 5 min at tt on one core; before, 26-27 and 13 min.
+Where the time went (a 10-cycle run at tt by hand, ngspice's rusage):
+3,794 time points accepted, 1,257 rejected, 4.1 Newton iterations a
+point, 89% of the time in the devices' evaluation; about 360 points a
+cycle, 300 of them within 8 ns after each clock edge at steps of 10-30 ps
+(clkgen's delayed phases, the comparator, the sequencer's flip-flops). The
+sequencer's 334 transistors were 60% of the device evaluation.
+1. The sequencer co-simulated in `mod` (kept): its synthesised netlist in
+   Icarus through XSPICE d_cosim, with bridges into the transistor buffers
+   around it (benches/seqcosim.py): the same time points at 1.3 ms an
+   iteration against 3.3 ms. Two traps: XSPICE silently sets the
+   truncation-error factor to 1 for the whole circuit when any XSPICE
+   device is present (`set xtrtol` keeps the deck's), and with the delay
+   in the bridge ngspice printed "time reversal ... in Icarus Shim VPI" at
+   READY's edge (the delay now sits in d_cosim). Conversions: 26-27 min
+   to 9.7-10.0 min.
+2. A looser tolerance (not kept): relative tolerance 1e-3 with
+   truncation-error factors 7 and 20, and 1e-4 with 70, stopped tt
+   conversions with "timestep too small" between 6 and 28 us; one that ran
+   (1e-3, factor 20, chgtol 1e-16, 6.7 min) fed the DAC another bit than
+   DOUT twice and read 1.93% FS. KLU, abstol, itl4, a 50 ns step limit and
+   no corners in the clock edges each moved the cost by 5% or less.
+3. The integration method: the trapezoidal method took 7.4-7.5 min a
+   conversion but stopped one tt conversion of six; gear ran six of six in
+   9.7-9.9 min. Gear is the first attempt, the trapezoidal method the
+   second (benches/mod.py).
+`wake`: 1 ms of power-down was a quarter of its time points at a 100 ns
+step limit; the limit is 2 us now, and the clock carries the three corners
+inside each edge that `mod` has (without them, three of four wake stops
+came 0.3-0.5 ns into a rising edge): 13 to 8.2-8.6 min. 52 of its 87
+active cycles are the two counts in reset, on the sequencer's transistors,
+which this bench keeps (rows 5-7 count them).
+Best figures (`signoff sim ... --corner C`, schematic, working tree before
+int1's layout key): conversions 9.8-10.0 min, wake 8.2-8.6 min, every row
+met, no second attempt at tt, ss_cold or ff_hot. Not met: 8 and 5 min
+(signoff/pending, conversion-time).
+The stops, where read (every node saved, build/simcost): each follows a
+step far longer than the transition it straddles (clkgen's regenerating
+delay stage, int1's OTA recovering from slewing, the comparator
+regenerating from a zero input, a clock edge), after which Newton fails at
+every step down to 1e-19 s, itl4 = 100 too. Nodes beyond the rails then:
+clkgen's NAND stack node c1a and delay nodes (-0.1 to -0.2 V), the
+comparator's stack nodes (-0.16 to -0.21 V), the sequencer's flip-flop
+nodes (-0.08 V and +1.28 V at 1.2 V), and int1's top plates in the first
+microsecond after the PD release (-0.12 to -0.13 V at 1e-4; the bias and
+vcmi still rising). All put PSP 103.6 devices into forward body bias, the
+region its successor changed for convergence; consistent with the stops,
+not proved by them. Cause not found.
+Also found: wake.py read figures with a lower-case exponent only, so
+bias_err1_pct and two others, which ngspice writes with a capital E, were
+never printed (fixed, tests/test_wake.py).
+
+## Layout: failures met while drawing ota1 and int1
+
+- ota1's first DRC: 18 pSD.b, 3 M2.d and 8 M4.c1 errors: each PMOS PCell
+  draws its own pSD 0.18 um past its active (two devices 0.6 um apart left
+  a 0.24 um gap), a one-via track piece, Metal4 ending on its via. Fix: one
+  pSD over each PMOS row, track pieces of 0.8 um or more, Metal4 0.15 um
+  past its outer vias.
+- ota1's CMFB switch rows ran out of tracks (12 nets for 7 tracks): every
+  capacitor net joined from one channel, and the full-height output lines
+  were taken as serving those rows. Fix: short Metal4 jogs from the
+  channel; a line serves only the rows it lies over.
+- ota1's pair and outputs were not wired symmetrically (inp-tail 18.3 fF
+  against inn-tail 11.9 fF; the outputs 0.24 um apart across the cell):
+  the pair's tracks are crossed between its rows and the inputs run
+  between two tail lines; now 16.0 and 16.0 fF. The boost amplifiers'
+  outputs coupled 12.4 fF (lines 0.44 um apart): 1.32 um apart, 4.5 fF.
+- sc1's first DRC: M1.d at single-finger gate contacts and TM2.a (TopMetal2
+  pads 1.9 um wide against 2.0 um): larger Via1 pads on gate bars, 2.0 um
+  TopMetal2.
+- int1's first LVS: p1 shorted to p2 where two clock lines crossed under
+  ota1 (the lower line turned up to the right of the other): reordered.
+- layout/rules.py at first saw nothing near Metal5's wide plates: KLayout's
+  separation check is shielded by default and a plate shields its
+  neighbour; unshielded now, with a test of two plates 0.45 um apart.
+- With ota1's new cascode bias (Xmpcb in the PMOS row): five Cnt.b errors
+  at the ends of the tie strips between the wells (the strips' contacts
+  were centred, so their first contact's space to the ring's depended on
+  the row's width and had passed by chance); no track for pcb (the diode's
+  drain now joins its gate on Metal1); pdb's Metal4 line crossed fp (the
+  row was re-centred; it keeps its left part in place now).
