@@ -47,7 +47,7 @@ CS1 = 1.5e-12          # 6 units of 250 fF
 CI1 = 6.0e-12          # 24 units
 CFIX = 0.5e-12         # CMFB sense caps, wiring, cascode and switch junctions at each output (estimate)
 CWIRE_SUM = 20e-15     # summing-node wiring and switch junctions (estimate)
-VCMI = 0.25            # input common mode
+VCMI = 0.432           # input common mode at 1.08 V: 2/5 of VDDA (spice/bias.spice)
 VOCM, SWING = 0.6, 0.17  # output CM and the y1 peak per side (+-0.34 V differential)
 I1 = 15e-6             # pair current per side (tail about 30 uA from 10 uA into ib)
 ISINK = 24e-6          # folding sink current per side
@@ -279,7 +279,7 @@ def sizes(pt: Point) -> dict[str, str]:
         "w_pdi": f"{w_pdi:g}u",
         "w_tail": f"{round(w_pdi * 6.4, 1):g}u", "ng_tail": str(max(1, math.ceil(w_pdi * 6.4 / 10.0))),
         "w_bl": f"{round(w_pdi * 0.4, 2):g}u",
-        "l_load": f"{L_LOAD:g}u", "l_pair": f"{L_PAIR:g}u", "l_sink": f"{L_SINK:g}u",
+        "l_load": f"{L_LOAD:g}u", "l_pair": f"{L_PAIR:g}u", "l_sink": f"{L_SINK:g}u", "l_casc": f"{L_CASC:g}u",
     }
 
 
