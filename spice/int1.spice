@@ -1,4 +1,7 @@
-* int1: the first integrator, ota1 + sc1 (parent; schematic only).
+* int1: the first integrator, ota1 + sc1 (parent), drawn as one block by
+* layout/int1.py. No estimated wire loads here: the drawn block's wiring
+* comes from its extraction (a drawn block's schematic holds no cparasitic;
+* LVS refuses ideal elements).
 * Ports as docs/interfaces.md. sump drives the OTA's inn and sumn its inp,
 * with Ci1 of the positive side between sump and outp (see sc1.spice), so
 * the integrator is non-inverting and delaying.
@@ -8,19 +11,4 @@
 .subckt int1 vdda vss vinp vinn vrefp vrefn vcmi vcm ib outp outn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb pdb
 Xota vdda vss sumn sump outp outn vcm ib p1 p2 pdb ota1
 Xsc vdda vss vinp vinn vrefp vrefn vcmi sump sumn outp outn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb sc1
-* Wire loads on the nets between ota1 and sc1, the kit's cparasitic (an
-* ideal capacitor that follows the CAP corner). Basis: an estimate of about
-* 0.1 fF/um for a minimum-width Metal2/Metal3 line over field oxide with its
-* fringe, and the run lengths of a floor plan with the capacitor array
-* beside the OTA; not extracted. Extraction replaces these once int1 is drawn.
-* summing nodes: ~40 um from the array's top plates to the input-pair gates
-Xwsump sump vss cparasitic c=4f
-Xwsumn sumn vss cparasitic c=4f
-* outputs: ~100 um from the OTA output stage along the Ci1 array
-Xwoutp outp vss cparasitic c=10f
-Xwoutn outn vss cparasitic c=10f
-* phases shared by the OTA's switched-capacitor CMFB and the sc1 switches:
-* ~100 um each inside the integrator (the run from clkgen is the top level's)
-Xwp1 p1 vss cparasitic c=10f
-Xwp2 p2 vss cparasitic c=10f
 .ends int1
