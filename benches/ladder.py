@@ -56,7 +56,9 @@ def run(folder, stem, make_deck, stop=None, attempts=ATTEMPTS):
                         process.kill()
                         process.wait()
                         raise LadderError(f"{stem}: stopped, as another run of the bench failed") from None
-        text = log.read_text(errors="replace")
+        # ngspice's progress lines end in a carriage return, and a message can
+        # follow one on the same line: read them as lines of their own
+        text = log.read_text(errors="replace").replace("\r", "\n")
         stopped = TIMESTEP.search(text)
         if stopped:
             seen.append(f"attempt {number} ({what}): {stopped[0].strip()}")
@@ -70,11 +72,21 @@ def run(folder, stem, make_deck, stop=None, attempts=ATTEMPTS):
     raise LadderError(f"{stem}: every attempt stopped: " + "; ".join(seen))
 
 
+SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def seconds(text):
+    """A SPICE time such as 2u, 100n or 1e-07, in seconds."""
+    found = re.fullmatch(r"(?i)([0-9.]+(?:e[-+]?[0-9]+)?)([pnum]?)s?", text)
+    if not found:
+        raise LadderError(f"{text!r} is not a time")
+    return float(found[1]) * SCALE[found[2].lower()]
+
+
 def scale_step(text, factor):
     """The deck's .tran line with its step limit (the fourth number) times factor."""
     def scaled(match):
-        limit = float(re.sub(r"(?i)n$", "e-9", match[2]))
-        return f"{match[1]}{limit * factor:.4g}"
+        return f"{match[1]}{seconds(match[2]) * factor:.4g}"
     out, count = re.subn(r"(?im)^(\.tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)[ \t]*$", scaled, text)
     if count != 1:
         raise LadderError("the deck needs one .tran line with a step limit")

@@ -1,25 +1,37 @@
-"""mod: the whole Mimbit macro, all transistors, converts +0.25 V and -0.25 V DC.
+"""mod: the whole Mimbit macro converts +0.25 V and -0.25 V DC: every analog
+block and clkgen as transistors, the wake-up sequencer co-simulated.
 
 A command bench of signoff: it writes one ngspice deck per input into
 $SIGNOFF_DIR, each holding $SIGNOFF_HEADER (models and corner), the cells of
-$SIGNOFF_NETLIST and the parents int1, int2 and mimbit, runs the two decks
-in parallel (one ngspice thread each), and prints
+$SIGNOFF_NETLIST (the drawn int1 among them, from its extracted layout) and
+the parents int2 and mimbit, runs the two decks in parallel (one ngspice
+thread each), and prints
 
     err_pct_fs = N      the worse conversion error of the two, % of FS
 
-with the error of each input and the READY time beside it. The macro starts
-in power-down; PD falls at 0.5 us; after READY the first 200 bits are kept,
-and their sinc2 average (benches/modmeas.py) is the converted value.
+with the error of each input, the READY time, the attempt that made it and
+the minutes each run took (minutes_pos, minutes_neg) beside it. The macro
+starts in power-down; PD falls at 0.5 us; after READY the first 200 bits
+are kept, and their sinc2 average (benches/modmeas.py) is the converted
+value.
+
+The sequencer is not transistors here: its synthesised netlist
+(build/seq/seq_syn.v, `make seq`) runs in Icarus Verilog inside ngspice
+(XSPICE d_cosim), between bridges into the transistor buffers that mimbit
+has around it (Xbclk, Xbrst, Xirst, Xbrdy); benches/seqcosim.py says how.
+It acts only at the wake-up, and its transistors were 60% of the device
+evaluation of every time point. The wake bench keeps them (its rows count
+the sequencer's current and edges). The bench prints `seq_cosim = 1` and
+says so on its first line.
 
 Sources: inputs through 1 kOhm per side with 0.5 pF at each pin,
 references and VCM through 100 Ohm with 2 pF, CLK (2.56 MHz) and PD
 through 50 Ohm with 1 ns edges and 50 fF.
 
 Simulation: a relative tolerance of 1e-4 (ATTEMPTS below), with three
-corners inside each 1 ns clock edge (benches/clock.py), which the
-sequencer's flip-flops need to count right at looser tolerances; the bench
-checks that READY rose on the edge the sequencer's count gives, and gives
-no figure otherwise. Output is written at ngspice's own time points
+corners inside each 1 ns clock edge (benches/clock.py); the bench checks
+that READY rose on the edge the sequencer's count gives, and gives no
+figure otherwise. Output is written at ngspice's own time points
 (`.options interp` wrote values of tens of volts between them:
 docs/failures.md).
 """
@@ -28,6 +40,7 @@ import os
 import re
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,6 +50,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clock  # noqa: E402
 import ladder  # noqa: E402
 import modmeas  # noqa: E402
+import seqcosim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = clock.PERIOD
@@ -47,36 +61,26 @@ INPUTS = {"pos": 0.25, "neg": -0.25}
 # input pads (INP, INN), the local decoupling of the reference and VCM
 # buffers (VREFP, VREFN, VCM) and the routing of the digital inputs.
 C_IN, C_REF, C_PIN = "0.5p", "2p", "50f"
-PARENTS = ["spice/int1.spice", "spice/int2.spice", "spice/mimbit.spice"]
+# the undrawn parents; int1 is drawn, and signoff supplies it as a cell (its extraction)
+PARENTS = ["spice/int2.spice", "spice/mimbit.spice"]
 EDGE_POINTS = 3         # corners inside each clock edge: steps of 0.25 ns across it
 STEP_LIMIT = 50e-9      # s, between the clock edges
 # The conversion's attempts (benches/ladder.py): where ngspice stops with
-# "timestep too small", the deck is run again with other time steps. At a
-# relative tolerance of 1e-3 ngspice stopped 12 of 14 tt decks, and the
-# one tt deck run at 1e-3 with a truncation-error factor of 7; at 1e-4 the
-# tt decks ran through (docs/failures.md), so every attempt is at 1e-4.
-# cshunt puts 0.01 fF on every node. Grid corners are breakpoints 1 to 8 ns
-# after each clock edge, where the phases and the comparator switch.
-# (what, .option line, factor on the 50 ns step limit, grid corners or not)
+# "timestep too small", the deck is run again with other settings, each of
+# which changes the time steps from the start. Every attempt is at a
+# relative tolerance of 1e-4 and a truncation-error factor of 20: looser
+# truncation errors (reltol 1e-3 with factors 7 and 20, reltol 1e-4 with
+# 70) stopped tt conversions within 6 to 28 us, and one that ran through fed
+# the DAC another bit than DOUT twice (docs/failures.md). Gear first: of
+# six tt conversions (+-0.1, +-0.2, +-0.25 V) each ran through with gear;
+# the trapezoidal method took a quarter less time but stopped one of the six.
+# cshunt puts 0.01 fF on every node.
+# (what, .option line, factor on the 50 ns step limit)
 ATTEMPTS = [
-    ("gear, reltol 1e-4, factor 20, 20 ns step limit", ".option reltol=1e-4 trtol=20 cshunt=1e-17", 0.4, False),
-    ("gear, reltol 1e-4, factor 20, 20 ns step limit, steps of 1 ns for 8 ns after each edge", ".option reltol=1e-4 trtol=20 cshunt=1e-17", 0.4, True),
-    ("gear, reltol 1e-4, factor 10, 10 ns step limit", ".option reltol=1e-4 trtol=10 cshunt=1e-17", 0.2, False),
+    ("gear, reltol 1e-4, factor 20, 20 ns step limit", ".option reltol=1e-4 trtol=20 method=gear cshunt=1e-17", 0.4),
+    ("trapezoidal, reltol 1e-4, factor 20, 20 ns step limit", ".option reltol=1e-4 trtol=20 method=trap cshunt=1e-17", 0.4),
+    ("gear, reltol 1e-4, factor 10, 10 ns step limit", ".option reltol=1e-4 trtol=10 method=gear cshunt=1e-17", 0.2),
 ]
-GRID = [k * 1e-9 for k in range(1, 9)]   # s after the end of each clock edge
-
-
-def grid_pwl(t_end):
-    """A PWL source whose corners lie GRID after the end of every clock edge:
-    each corner is a breakpoint, so ngspice steps through the 8 ns in which
-    the phases and the comparator switch in steps of 1 ns or less."""
-    corners = ["0 0"]
-    half = 0
-    while DELAY + half * PERIOD / 2 + clock.EDGE + GRID[-1] < t_end:
-        end = DELAY + half * PERIOD / 2 + clock.EDGE
-        corners += [f"{end + g:.12g} {(half + j) % 2}" for j, g in enumerate(GRID)]
-        half += 1
-    return "PWL(" + " ".join(corners) + ")"
 
 
 def n_wake():
@@ -115,9 +119,14 @@ def sample_times(t_end):
     return DELAY + PERIOD / 2 - 5e-9 + PERIOD * np.arange(int(t_end / PERIOD))
 
 
-def deck(vin, header, netlist, parents, out, option, factor, grid=False):
+def trtol(option):
+    """The truncation-error factor that an .option line sets (ngspice's default 7 if none)."""
+    found = re.search(r"(?i)\btrtol=([0-9.eE+-]+)", option)
+    return float(found[1]) if found else 7.0
+
+
+def deck(vin, header, netlist, parents, out, option, factor):
     t_end = end_time()
-    grid_lines = f"* breakpoints after each clock edge (this attempt)\nVgrid grid 0 {grid_pwl(t_end)}\nRgrid grid 0 1k\n" if grid else ""
     return f"""* mod: whole macro converting {vin:+g} V
 .include "{header}"
 .include "{netlist}"
@@ -144,7 +153,7 @@ Crefn vrefn 0 {C_REF}
 Vvcm vcm_s 0 0.6
 Rvcm vcm_s vcm 100
 Cvcm vcm 0 {C_REF}
-{grid_lines}Vclk clk_s 0 {clock.clock_pwl([(0, t_end)], DELAY, points=EDGE_POINTS)}
+Vclk clk_s 0 {clock.clock_pwl([(0, t_end)], DELAY, points=EDGE_POINTS)}
 Rclk clk_s clk 50
 Cclk clk 0 {C_PIN}
 Vpd pd_s 0 PWL(0 {{vddd}} {PD_RELEASE} {{vddd}} {PD_RELEASE + 1e-9} 0)
@@ -156,8 +165,10 @@ Cdout dout 0 20f
 Cready ready 0 20f
 .tran 2n {t_end} 0 {STEP_LIMIT * factor:.4g}
 .control
+{seqcosim.control_lines(trtol(option))}
 save v(dout) v(ready) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 run
+rusage all
 wrdata {out} v(dout) v(ready) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .endc
 .end
@@ -183,18 +194,22 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vddd = float(os.environ["SIGNOFF_VDDD"])
     parents = folder / "parents.spice"
-    parents.write_text(parents_text())
+    vvp = seqcosim.build(folder)
+    parents.write_text(seqcosim.replace_instance(parents_text(), vvp.name))
 
     stop = threading.Event()
 
     def convert(name):
         out = folder / f"mod_{name}.txt"
+        start = time.monotonic()
         try:
-            return ladder.run(folder, f"mod_{name}", lambda option, factor, grid: deck(INPUTS[name], header, netlist, parents, out, option, factor, grid), stop, ATTEMPTS)
+            log, attempt = ladder.run(folder, f"mod_{name}", lambda option, factor: deck(INPUTS[name], header, netlist, parents, out, option, factor), stop, ATTEMPTS)
+            return log, attempt, (time.monotonic() - start) / 60
         except ladder.LadderError:
             stop.set()     # the other input's figures can no longer count: end its run
             raise
 
+    print("mod: the sequencer is co-simulated from build/seq/seq_syn.v (Icarus, d_cosim); every other block is transistors")
     with ThreadPoolExecutor(len(INPUTS)) as pool:
         done = dict(zip(INPUTS, pool.map(convert, INPUTS)))
     samples = sample_times(end_time())
@@ -210,17 +225,19 @@ def main():
         after = times >= usable[first]
         print(f"vin_{name}_v = {vin}")
         print(f"attempt_{name} = {done[name][1]}")
+        print(f"minutes_{name} = {done[name][2]:.1f}")
         print(f"avg_{name}_v = {average:.6f}")
         print(f"err_{name}_pct_fs = {errors[name]:.4f}")
         print(f"ready_{name}_us = {(usable[first] - PD_RELEASE) * 1e6:.3f}")
         print(f"ones_{name} = {bits[:modmeas.CYCLES].mean():.4f}")
         print(f"y1_peak_{name}_v = {np.max(np.abs(y1[after])):.4f}")
         print(f"y2_peak_{name}_v = {np.max(np.abs(y2[after])):.4f}")
+    print("seq_cosim = 1")
     print(f"err_pct_fs = {abs(modmeas.worst(errors)):.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (modmeas.MeasureError, ladder.LadderError, KeyError) as error:
+    except (modmeas.MeasureError, ladder.LadderError, seqcosim.CosimError, KeyError) as error:
         sys.exit(f"mod: {error}")

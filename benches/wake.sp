@@ -62,10 +62,14 @@ Cdout dout 0 20f
 Cready ready 0 20f
 
 * relative tolerance 1e-4, truncation-error factor 20 and the default sparse
-* solver, as in the conversion runs;
-* steps up to 100 ns (the clock edges are breakpoints)
+* solver, as in the conversion runs. Steps up to 2 us: while the macro is
+* active its steps are set by the clock's edges (each a breakpoint) and the
+* truncation error, not by the limit (with a 100 ns limit, 81 of the 15,612
+* steps of the first wake reached 50 ns); in the 1 ms of power-down, where
+* nothing moves, a 100 ns limit took 10,115 time points, a quarter of the
+* run (tt, by hand, build/simcost/w1)
 .option reltol=1e-4 trtol=20
-.tran 1n {tend} 0 100n
+.tran 1n {tend} 0 2u
 
 .control
 save all @n.xdut.xbias.xo1c.nsg13_lv_pmos[ids]

@@ -9,11 +9,12 @@
 // the comparator decides in that phase 1, and DOUT shows at the next falling
 // CLK edge, is the first valid one.
 //
-// The count stops at N_WAKE and READY is its decode (count == N_WAKE): no
-// flip-flop of its own, about 30 transistors less in every whole-macro
-// transient. Known hazard, open: on the step from 15 to 16 the count can
-// pass through 11000 for a moment if its top bit switches first, and the
-// decode can pulse high (docs/failures.md, signoff/pending).
+// READY and rst_int come from a flip-flop of their own (run), not from a
+// decode of the count: a decode of count == N_WAKE can pulse high while the
+// count passes from 15 to 16 if the high bit switches before the low ones
+// fall, and both outputs leave the sequencer (READY to the pin, rst_int to
+// every integrator switch). run rises on the same clock edge as the decode
+// did (the count's last step), so READY's edge is unchanged.
 //
 // Interface rule (power-up): PD is held high until VDDA and VDDD have both
 // reached 1.08 V, so every flip-flop starts from the cleared state.
@@ -25,23 +26,26 @@ module seq #(
     output logic rst_int,
     output logic ready
 );
-  localparam int W = $clog2(N_WAKE + 1);
+  localparam int W = $clog2(N_WAKE);
 
   logic [1:0]   sync;   // synchroniser of the PD release
-  logic [W-1:0] count;  // cycles since the synchronised release, stops at N_WAKE
+  logic [W-1:0] count;  // cycles since the synchronised release
   logic         run;    // integrators out of reset
 
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       sync  <= '0;
       count <= '0;
+      run   <= 1'b0;
     end else begin
       sync <= {sync[0], 1'b1};
-      if (sync[1] && !run) count <= count + 1'b1;
+      if (sync[1] && !run) begin
+        if (count == W'(N_WAKE - 1)) run <= 1'b1;
+        else count <= count + 1'b1;
+      end
     end
   end
 
-  assign run     = (count == W'(N_WAKE));
   assign rst_int = ~run;
   assign ready   = run;
 endmodule

@@ -12,7 +12,7 @@ rm -rf "$copy" && mkdir -p "$copy" || exit 2
 git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy" || exit 2
 cd "$copy"
 patch -p1 < tests/cases/n_wake_4.patch || exit 2
-make -s seq || exit 2
+make -s seq layout || exit 2
 signoff sim signoff/mimbit.toml wake --corner tt --out build/sim-wake -j 1 > ../dr10.txt 2>&1
 status=$?
 cat ../dr10.txt

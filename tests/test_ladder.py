@@ -59,6 +59,10 @@ def test_a_failed_measure_is_no_ngspice_error(tmp_path, monkeypatch):
 def test_scale_step():
     assert ladder.scale_step(".tran 2n 90u 0 20n\n", 0.25) == ".tran 2n 90u 0 5e-09\n"
     assert ladder.scale_step(".tran 1n {tend} 0 100n", 1.0) == ".tran 1n {tend} 0 1e-07"
+    assert ladder.scale_step(".tran 1n {tend} 0 2u", 0.25) == ".tran 1n {tend} 0 5e-07"
+    assert ladder.scale_step(".tran 1n {tend} 0 3e-6", 2.0) == ".tran 1n {tend} 0 6e-06"
+    with pytest.raises(ladder.LadderError):
+        ladder.scale_step(".tran 1n {tend} 0 2x", 1.0)      # garbled limit
     with pytest.raises(ladder.LadderError):
         ladder.scale_step(".tran 2n 90u\n", 1.0)      # no step limit
     with pytest.raises(ladder.LadderError):
@@ -91,3 +95,12 @@ def test_more_fields_reach_the_deck(tmp_path, monkeypatch):
     seen = []
     ladder.run(tmp_path, "d", lambda option, factor, grid: seen.append(grid) or deck(option, factor), attempts=[("a", ".option reltol=1e-3", 1.0, True)])
     assert seen == [True]
+
+
+def test_error_behind_a_progress_line_is_seen(tmp_path, monkeypatch):
+    # ngspice writes its progress with carriage returns; an error right after
+    # one shares its line
+    env = fake_ngspice(tmp_path, 'printf " Reference value :  1.0e-05\\rError: time reversal in Icarus Shim VPI!\\n"\n')
+    monkeypatch.setenv("PATH", env["PATH"])
+    with pytest.raises(ladder.LadderError, match="time reversal"):
+        ladder.run(tmp_path, "d", deck)

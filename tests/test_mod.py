@@ -41,6 +41,7 @@ def test_deck_has_edge_corners_and_no_interpolated_output(tmp_path):
     assert ".options interp" not in text
     assert "{vddd*0.25}" in text and "{vddd*0.75}" in text
     assert ".option reltol=1e-3 trtol=40" in text
+    assert "set xtrtol=40" in text
     assert f".tran 2n {mod.end_time()} 0 5e-08" in text
 
 
@@ -72,19 +73,22 @@ def test_read_waves_garbled_fails(tmp_path):
         mod.read_waves(path)
 
 
-def test_grid_corners_follow_each_clock_edge():
-    words = mod.grid_pwl(0.5e-6)[4:-1].split()
-    times = [float(w) for w in words[0::2]][1:]
-    # first rising edge ends at 11 ns: corners 12 to 19 ns; the falling edge ends at 206.3125 ns
-    assert times[:8] == pytest.approx([12e-9 + k * 1e-9 for k in range(8)])
-    assert times[8] == pytest.approx(207.3125e-9)
-    assert all(b > a for a, b in zip(times, times[1:]))
+def test_truncation_factor_of_an_option_line():
+    assert mod.trtol(".option reltol=1e-4 trtol=20 method=trap") == 20
+    assert mod.trtol(".option reltol=1e-4 TRTOL=7.5") == 7.5
+    assert mod.trtol(".option reltol=1e-4") == 7      # ngspice's default
 
 
-def test_deck_with_grid(tmp_path):
-    text = mod.deck(-0.25, "h.spice", "n.spice", "p.spice", tmp_path / "o.txt", ".option reltol=1e-3", 1.0, True)
-    assert "Vgrid grid 0 PWL(" in text and "Rgrid grid 0 1k" in text
-    assert "Vgrid" not in mod.deck(-0.25, "h.spice", "n.spice", "p.spice", tmp_path / "o.txt", ".option reltol=1e-3", 1.0)
+def test_deck_keeps_its_factor_with_the_cosimulated_sequencer(tmp_path):
+    # XSPICE would set trtol to 1 for the whole deck without `set xtrtol`
+    text = mod.deck(0.25, "h.spice", "n.spice", "p.spice", tmp_path / "o.txt", mod.ATTEMPTS[0][1], mod.ATTEMPTS[0][2])
+    assert "set xtrtol=20" in text
+    assert text.index("set xtrtol=20") < text.index("\nrun\n")
+
+
+def test_every_attempt_at_reltol_1e4():
+    assert all("reltol=1e-4" in option for _, option, _ in mod.ATTEMPTS)
+    assert "method=gear" in mod.ATTEMPTS[0][1] and "method=trap" in mod.ATTEMPTS[1][1]
 
 
 def test_plot_of_a_missing_run_fails(tmp_path):
