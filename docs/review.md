@@ -1,7 +1,8 @@
 # Design review: findings, the test or run that shows each, and its result
 
-The plan's design review (findings DR1 to DR11) and the second review of the
-plan (cases R2-1 to R2-4, written up in `doc/design_review.rst`). Each row
+The plan's design review (findings DR1 to DR11), the second review of the
+plan (cases R2-1 to R2-4, written up in `doc/design_review.rst`) and the
+review of the first landing (RV1 to RV5). Each row
 names the bench, test or run that shows the finding and what it gave; a row
 still open says why. Figures are from the schematic (transistors with kit
 junction areas and estimated wire loads) unless a row says otherwise; the
@@ -17,10 +18,14 @@ run named is the one that made the figure.
 | DR6 | a CMFB node held at a transient's average leaves the CM loop open | `ota1`, `ota2`, `noise` benches set the held voltage by a DC-only servo and print the output CM error; no value beyond 5 mV | output CM error below 1e-5 mV (ota1, ota2) and 0.021 mV or less (noise) at tt, ss_cold, ff_hot. A stepped search was tried first and failed (docs/failures.md). |
 | DR7 | resetting by shorting Ci cuts the pair off | `wake` prints `sum_cm_err_mv` (summing-node CM against vcmi at the first bit after READY, for each wake-up) and gives no wake-up time beyond 10 mV | -1.41 mV (tt), -1.56 mV (ss_cold), -1.23 mV (ff_hot) at the first wake-up (sign-off run of commit 122d68c); -2.67 mV at the second wake-up at tt (`signoff sim ... wake --corner tt` with the 10 mV condition) |
 | DR8 | flicker was referred with (1 + Cp/Cs1) | `noise` prints each term; flicker referred with a factor of 1 (network B of `benches/noise.sp`) | terms printed at every corner |
-| DR9 | headroom only checked at ss_cold | crossing runs of `ota1` and `int1` at ff, 105 C, 1.08 V | open: the crossings are a later step (listed in signoff/pending as `crossings`); int1 at ff, 1.08 V, 105 C was run once: settle_pct 0.000047% |
+| DR9 | headroom only checked at ss_cold | every block's shortest bench at five crossings (ss/105 C/1.08 V, ff/-40 C/1.32 V, ff/105 C/1.08 V, ss with bcs passives, ff with wcs passives), int1 and ota1 extracted: docs/crossings.md | run once, outside CI: every bench ran; int1's settling met everywhere (worst 0.00069%); missed: ota1's gain 59.88 dB (ss/105 C/1.08 V) and 59.19 dB (ss/-40 C/1.08 V, bcs), the noise estimate 26.2 and 25.1 uVrms (ss and ff at 105 C, 1.08 V); three cascode-bias resistor lengths tried for the gain, none serves both ends; listed in signoff/pending (crossing-ota1-gain, crossing-noise) |
 | DR10 | wake = max(...) passes a too-short count | `wake` prints no value unless, at the first bit after READY, the bias is within 1%, the reset is released and the summing nodes sit at vcmi within 10 mV (DR7); `make dr10` (`tests/dr10.sh`) runs `wake` at tt on a copy with N_WAKE = 4 (`tests/cases/n_wake_4.patch`) | met: in the N_WAKE = 4 run the bias was already within 0.52% (this bias settles in about 2 us), so the bias condition alone let it through (wake_us 2.50 and 3.42 us before the summing-node condition was added); with it, the summing nodes were 56.9 and 39.0 mV from vcmi and no wake-up time was printed (`dr10: PASS`) |
 | DR11 | start-up timed from the ramp start; slow ramps stall | `bias` bench: 1 us and 1 ms ramps timed from VDDA reaching 1.08 V, and PD release; a copy with the start-up injector removed | met: worst 2.03 (tt), 0.96 (ss_cold), 2.00 us (ff_hot), limit 10 us; without the injector the bench printed no start-up figure |
 | R2-1 | PD with the clock stopped is never seen by seq | `rtl/seq.sv` clears every flip-flop asynchronously on PD; `wake` stops CLK before PD rises and restarts it after PD falls, and prints the second wake only if READY is low after the restart | fixed: READY at 5.9e-8 V after the restart at tt, second wake-up 11.24 us at tt, ss_cold and ff_hot (sign-off run of commit 122d68c) |
 | R2-2 | the int1 settling error was read against an unsettled final value | `int1` bench: the measured p2 is stretched to 2.3 us, the final value is taken at its end after checking the output has stopped moving, the error at 175 ns | fixed in the bench; figures in the DR5 row |
 | R2-3 | power-up with PD low leaves seq without a reset | interface rule: PD is held high until VDDA and VDDD reach 1.08 V (README, rtl/seq.sv) | rule stated; no power-on reset circuit yet (listed) |
 | R2-4 | power-down current read 2 us into power-down | `wake`: enters power-down from conversion, stops CLK, runs 1 ms, prints `pd_ua` only if the current has stopped moving (by less than 2%, or less than 0.005 uA, over the last 100 us) | fixed: 0.0025 uA (tt), 0.00087 uA (ss_cold), 0.139 uA (ff_hot) after 1 ms (sign-off run of commit 122d68c) |
+| RV1 | between p1 and p2 the Cs1 plates float, and the input gates' charge takes them below VSS; the stops come near clock edges | `int1` bench: steps of u - v VR = +0.75, -0.75, +1.0, -1.0 V after a reset, printing the lowest tp, tn, sump, sumn (`node_min_mv`, project row `int1_nodes_above_vss`: >= 0) at every corner; the crossings (docs/crossings.md) | before the fix: tp -92 mV (tt), -262 mV (ff, -40 C, 1.32 V); sump -43 and -122 mV. Causes (docs/failures.md): the input gates' fast opening dipped the input node with the plates; the reference step pulls the summing node by about 0.35 V before the OTA answers, with vcmi lowest where that was largest. Fix: p1d/p1db open the gates slowly and p2 waits for p1db; vcmi = 2/5 of VDDA. After: see the README and docs/crossings.md (lowest node above VSS everywhere). The stops at 1e-3: RV5 row |
+| RV2 | clkgen's hold latch open while p2d still gates the DAC; q moved once during the comparator's reset | `clkgen` bench: q flips 2 ns after CLK falls, `hold_dp_mv` (project row `clkgen_dac_held`, <= 100 mV); `cmp` bench (new): +-0.1 mV, +-7 mV and +-2 uV decisions against the previous one, the held output through the reset, resolve time, kickback, at every corner (project rows `cmp_*`) | the latch is open in p1 only; the SR latch's inputs are gated by cmpclk, so the reset cannot set or reset it. The move seen once was not reproduced (q moves at most 35 mV through the reset, before the gating too); its cause is not found (docs/failures.md). The planted fault `clkgen_latch_on_clk` (the latch on CLK) makes dp rise to 1.2 V in that p2 and fails `clkgen_dac_held` |
+| RV3 | the ota1, ota2 and int1 benches fed a fixed 10 uA and vcmi = 0.25 V | the three benches (and `clkgen`, `ota1off`) now take ib and vcmi from `bias.spice`, one bias block per OTA instance | before (fixed bias, sign-off run of 122d68c): ota1 gain 73.1/66.9/71.1 dB; after, with the bias: README (ota1's cascode bias was changed too, after the crossings); ota2's gain fell to 54.6 dB at ss_cold (no row; for the model) |
+| RV4 | nothing checks the range between +-0.25 V and full scale | the model's DC sweep (not built yet) | open: the model comes with the next step; listed in signoff/pending (`model`) |
