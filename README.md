@@ -20,34 +20,70 @@ Loop: `y1 += (u - v VR)/4`, `y2 += y1/2 - v VR/4`, `v = sign(y2)`; int1
 comparator, a non-overlapping clock generator, a beta-multiplier bias, and
 a standard-cell wake-up sequencer. Blocks, ports and signals:
 `docs/interfaces.md`. ota1 is sized by area-constrained figure-of-merit
-allocation (`sizing/`).
+allocation (`sizing/`). The first integrator (ota1 with its CMFB, sc1's
+switches and capacitor array, and their wiring) is drawn (`layout/`,
+`make layout`): 182.0 x 189.0 um (34,395 um2), ota1 alone 56.9 x 53.0 um
+(3,018 um2), DRC- and LVS-clean in the kit's decks, and every bench takes
+it from its extraction.
+
+![The drawn first integrator, int1](docs/int1_layout.png)
+
+(`docs/int1_layout.png` is rendered by `tools/plot_layout.py` from
+build/layout/int1.gds: the capacitor array with its dummy ring above,
+sc1's switch row and ota1 below.)
 
 ## Results
 
-Figures of `signoff run signoff/mimbit.toml` on commit 122d68c (run folder
-build/signoff/mimbit, 2026-12-25), all from the **schematic**; that run
-ended SIGNOFF FAIL only because signoff/pending still held a conversion
-row with nothing failing under it, and CI on a clean clone of the next
-commit (8e88b7a, row removed) gave the same figures and SIGNOFF OPEN.
-Schematic means transistors of the kit with junction areas from its
-subcircuits and estimated wire loads (`cparasitic`); nothing is extracted
-yet and the model is not built.
+Figures of CI on a clean clone of commit 7f3f0e6 (`.ci/run`, empty HOME,
+2026-12-25; run folders build/signoff/mimbit, build/signoff/ota1,
+build/signoff/int1 of that clone): `signoff run` ended SIGNOFF PASS for
+`ota1` and `int1` (kind analog: zero DRC errors in the kit's deck, LVS
+match, rows 1 and 2 on the extracted layout) and SIGNOFF OPEN for `mimbit`,
+with only the model's and the sequencer's bench and flow rows failing, all
+in `signoff/pending`.
+Sources: the first integrator int1 (ota1, sc1 and their wiring) and ota1
+come from their **extracted layouts** in every bench (the netlists
+signoff simulated, e.g. build/signoff/mimbit/spec/int1/tt/cells.spice,
+hold the layout's devices and wiring capacitances; signoff's table for
+the models configuration labels every row "on the schematic"); every
+other block is the **schematic** (kit transistors with junction areas from
+their subcircuits, estimated wire loads with `cparasitic`); in `mod` the
+sequencer is co-simulated from its synthesised netlist. The model is not
+built yet.
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
-ff_hot (ff, 1.32 V, 105 C, bcs passives).
+ff_hot (ff, 1.32 V, 105 C, bcs passives). The five crossings the ranges
+also allow: docs/crossings.md.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| 1 ota1 DC gain (least over +-0.34 V) | >= 60 dB | 73.1 | 66.9 | 71.1 | ota1 |
-| 2 int1 settling error at 175 ns | <= 0.05 % | 0.00011 | 0.000055 | 0.00081 | int1 |
-| 3 input noise 100 Hz-10 kHz (estimate) | <= 25 uVrms | 22.95 | 23.05 | 24.41 | noise |
-| 4 SNDR, -6 dBFS (model) | >= 74 dB | not built | | | model |
-| 5 wake-up, PD release to first bit after READY | <= 20 us | 10.31 / 11.24 | 10.31 / 11.24 | 10.31 / 11.24 | wake |
-| 6 power-down VDDA current (after 1 ms) | <= 2 uA | 0.0025 | 0.00087 | 0.139 | wake |
-| 7 active current VDDA + VDDD | <= 0.6 mA (tt) | 0.126 | 0.082 | 0.194 | wake |
-| conversion +-0.25 V, worse error | <= 0.5 % FS (tt), 1 % FS | 0.0217 | 0.0434 | 0.0217 | mod |
-| ota1 phase margin / CMFB phase margin | >= 60 / 45 deg | 83.5 / 85.2 | 85.3 / 85.5 | 79.5 / 84.9 | ota1 |
-| ota2 phase margin / CMFB phase margin | >= 60 / 45 deg | 85.6 / 84.5 | 86.6 / 84.6 | 83.3 / 84.0 | ota2 |
-| bias start-up (1 us, 1 ms ramps, PD release; worst) | <= 10 us | 2.03 | 0.96 | 2.00 | bias |
+| row | limit | tt | ss_cold | ff_hot | bench | source |
+|---|---|---|---|---|---|---|
+| 1 ota1 DC gain (least over +-0.34 V) | >= 60 dB | 73.53 | 63.77 | 72.39 | ota1 | extraction |
+| 2 int1 settling error at 175 ns | <= 0.05 % | 0.00019 | 0.0013 | 0.00048 | int1 | extraction |
+| 3 input noise 100 Hz-10 kHz (estimate) | <= 25 uVrms | 22.22 | 22.10 | 23.77 | noise | ota1 extracted |
+| 4 SNDR, -6 dBFS (model) | >= 74 dB | not built | | | model | |
+| 5 wake-up, PD release to first bit after READY | <= 20 us | 10.31 / 11.24 | 10.31 / 11.24 | 10.31 / 11.24 | wake | int1 extracted |
+| 6 power-down VDDA current (after 1 ms) | <= 2 uA | 0.0026 | 0.00052 | 0.146 | wake | int1 extracted |
+| 7 active current VDDA + VDDD | <= 0.6 mA (tt) | 0.135 | 0.087 | 0.210 | wake | int1 extracted |
+| conversion +-0.25 V, worse error | <= 0.5 % FS (tt), 1 % FS | 0.0217 | 0.0217 | 0.0000 | mod | int1 extracted |
+| ota1 phase margin / CMFB phase margin | >= 60 / 45 deg | 82.2 / 87.8 | 85.1 / 87.7 | 76.0 / 88.0 | ota1 | extraction |
+| ota2 phase margin / CMFB phase margin | >= 60 / 45 deg | 85.7 / 85.0 | 87.2 / 85.3 | 82.9 / 84.7 | ota2 | schematic |
+| bias start-up (1 us, 1 ms ramps, PD release; worst) | <= 10 us | 1.58 | 1.60 | 1.62 | bias | schematic |
+| ota1 gain at the crossings ss/105 C/1.08 V and ff/105 C/1.08 V (own rows) | >= 60 dB | | 62.73 | 61.76 | ota1 | extraction |
+| lowest floating or summing node, worst steps (RV1, own row) | >= 0 mV | 165 | 92 | 235 | int1 | extraction |
+| comparator: wrong decisions / held-bit errors / resolve / move through reset (RV2, own rows) | 0 / 0 / <= 20 ns / <= 150 mV | 0 / 0 / 0.62 / 23.7 | 0 / 0 / 1.63 / 19.7 | 0 / 0 / 0.44 / 26.9 | cmp | schematic |
+| clkgen: non-overlap / dp held through a late flip (RV2, own rows) | >= 2 ns / <= 100 mV | 3.68 / 5.6 | 4.35 / 4.0 | 3.73 / 6.9 | clkgen | int1 extracted |
+| mismatch, 3 sigma of 10 samples at tt: ota1 offset / comparator offset / Cs1/Ci1 (own rows) | 10 mV / 50 mV / 1 % | 4.0 / 21.3 / 0.14 | | | ota1off, cmpoff, capratio | ota1 extracted; schematic |
+
+Drawn blocks (`signoff run signoff/int1.toml`, `ota1.toml`, same CI):
+int1 182.00 x 188.99 um = 34,395 um2, 1,447 fF of extracted wiring; ota1
+56.93 x 53.02 um = 3,018 um2, 427 fF; int1's settling on its extraction
+0.00019 / 0.0013 / 0.00048 % and ota1's gain 73.53 / 63.77 / 72.39 dB
+(tt / ss_cold / ff_hot). The layout's own rule script (`make rules`): LU.b
+9.5 um (limit 20 um), the least space beside a wide line 0.66 um on Metal1
+and 0.64 um on Metal5 (limits 0.22 and 0.24 um; 0.6 um where width and
+run pass 10 um), no wide line on Metal2 to Metal4 or TopMetal2 (ota1 the
+same, 0.65 um on Metal5). Planted faults, each caught: `int1_sump_to_inp`
+(layout, by LVS of int1) and `clkgen_latch_on_clk` (circuit, by the row
+`clkgen_dac_held`: dp at 1.2 V).
 
 ![Conversion at tt](docs/conversion_tt.png)
 
@@ -55,51 +91,54 @@ ff_hot (ff, 1.32 V, 105 C, bcs passives).
 the run folder named in its title.) The conversion is the sinc2 average of
 192 of the first 200 bits after READY; READY rose 10.25 us after the PD
 release, on the 26th clock edge, at every corner. One bit of 192 moved
-the wrong way moves that average by up to 2% FS: the first transistor
-conversion read +1.69% FS for this reason, until DOUT and the DAC took the
-same held bit (docs/failures.md). The integrator outputs stay within
-+-0.31 V at the ends of the phases (design review DR1 asked for +-0.34 V);
-`mod` also prints the peak over every time point, 0.55 V, a spike as the
-references connect at the start of phase 2. Wake-up is printed twice: with
+the wrong way moves that average by up to 2% FS. `mod` also prints the
+peak of y1 over every time point: 0.35 V (tt) to 0.41 V (ff_hot), spikes
+as the references connect at the start of phase 2 (design review DR1 asked
+for +-0.34 V at the ends of the phases). Wake-up is printed twice: with
 the clock running, and with the clock stopped before PD rose and restarted
 1 us after PD fell; each only if, at the first bit after READY, the bias
 is within 1% of its final value, the integrators are out of reset and
 their summing nodes sit at vcmi within 10 mV (design review DR7, DR10;
-the 10 mV condition was added after the run above, and `wake` at tt gave
-the same figures with it). ota2's gain (no row of its own) is 68.6, 58.6 and
-69.7 dB. The model's rows, the sequencer's bench and flow, and the parts
-not built yet stand in `signoff/pending`.
+`make dr10` with N_WAKE = 4 still gives no wake-up time). ota2's gain (no
+row of its own) is 68.3, 54.6 and 70.2 dB (same CI, schematic). The model's rows, the sequencer's bench and
+flow, and the parts not built yet stand in `signoff/pending`.
 
-### Simulation time (design review DR3)
+### Simulation time (design review DR3, RV5)
 
-A 10-cycle whole-macro transient at tt (all transistors), timed on this
-machine with other runs sharing it: 91.6 s at a relative tolerance of
-1e-4, one thread; about 85% of that is the evaluation of the PSP devices,
-and the sequencer's standard cells were 59% of the devices (now 334
-transistors, 394 before). Each conversion in the run above took 29 min
-(28 min 49 s to 29 min 36 s, six runs at once with three wake runs on
-8 cores), and the whole sign-off run 30.3 min. Not met: one conversion
-within 10 min (listed in signoff/pending as conversion-time). A tolerance of 1e-3 ran a 19.2-cycle transient 3.4 times
-faster, but ngspice stopped 12 of the first 14 tt conversions there with
-"timestep too small" (cause not found, docs/failures.md), so the bench
-runs at 1e-4; `mod` runs a deck that stops again with other time steps.
-The whole of CI (`.ci/run` on a clean clone, empty HOME, this machine's
-8 cores, nothing else running): 1651 s (27.5 min) on 8e88b7a, each of the
-six conversions taking 26.4 to 26.7 min; 1808 s (30.1 min) on e1f862b,
-the conversions 28.3 to 29.1 min; 1896 s (31.6 min) on ea1d698. So CI
-sits at or just over its 30 min target (listed in signoff/pending), the
-conversions setting its length.
+Where a conversion's time goes (a 10-cycle run at tt by hand): about 360
+time points a cycle, 300 of them within 8 ns after each clock edge, 89% of
+the time in evaluating the PSP devices; the sequencer's transistors were
+60% of it. `mod` now co-simulates the sequencer (Icarus through ngspice's
+d_cosim; the `wake` bench keeps its transistors for rows 5-7), runs gear
+at a relative tolerance of 1e-4 with the trapezoidal method as its second
+attempt, and `wake` steps up to 2 us through its 1 ms of power-down
+(docs/failures.md has every attempt). On the schematic, one at a time with
+two others: a conversion 9.8-10.0 min, a wake run 8.2-8.6 min (26-27 and
+13 min before). With int1 extracted, alone at tt: 13.9 min and 9.5 min.
+In the CI run above (nine long runs at once on 8 cores): conversions 16.4
+to 18.3 min at their first attempt, wake runs 13.7-13.9 min; the +0.25 V
+conversion stopped with "timestep too small" in its first attempt at tt
+(28.1 us) and ss_cold (78.9 us) and ran in its second (25.5 min in all at
+ss_cold). Not met: a conversion within 8 min, a wake run within 5 min, no
+second attempt, and CI within 110 core-minutes (signoff/pending,
+conversion-time, conversion-second-attempt).
+The whole of CI: 1,687 s (28.1 min for `make test`) on this machine's
+8 cores, **144.3 core-minutes** (the processor time of everything `make
+test` ran, printed by `.ci/run`); on 2 cores that is about 75 min of the
+120 min CI is given. Before: 28 min and 182 core-minutes (2d12882).
 
 ## Set-up
 
 The project needs `signoff` (the sign-off command installed on this
 machine at /opt/signoff), ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT` (default /opt/pdk), Yosys with read_slang, Python 3.11 with
-numpy, matplotlib and pytest. `.ci/run` installs the Python packages and
-checks the rest.
+`$PDK_ROOT` (default /opt/pdk), Yosys with read_slang, Icarus Verilog (the
+conversion bench co-simulates the sequencer through ngspice's d_cosim),
+Python 3.11 with numpy, matplotlib, gdstk, pytest and the klayout module
+(the layout scripts make the kit's PCells with it). `.ci/run` installs the
+Python packages and checks the rest.
 
 The main job, the whole macro converting +0.25 V and -0.25 V at the typical
-corner (two ngspice runs in parallel, about half an hour each):
+corner (two ngspice runs in parallel, about 14 min each):
 
     make convert
 
@@ -113,8 +152,13 @@ that everything that failed stands in `signoff/pending`, the one list of
 what is not met or not built yet, which `make test` prints first.
 
 Other targets: `make netlists` (the sequencer's standard-cell netlist from
-`rtl/seq.sv`, and `spice/ota1.spice` from the sizing tables), `make sizing`,
-`make sizing-tables` (the gm/ID tables from ngspice sweeps; slow).
+`rtl/seq.sv`, and `spice/ota1.spice` from the sizing tables), `make layout`
+(build/layout/ota1.gds and int1.gds), `make rules` (the specification's two
+layout rules measured on them by `layout/rules.py`; part of `make test`),
+`make sizing`, `make sizing-tables` (the gm/ID tables from ngspice sweeps;
+slow), and two recorded runs outside CI: `make crossings` (every block's
+shortest bench at five crossings, docs/crossings.md) and `make dr10`
+(design review DR10).
 
 ## Interface rules
 
@@ -122,9 +166,9 @@ Other targets: `make netlists` (the sequencer's standard-cell netlist from
   that the sequencer starts cleared (there is no power-on reset).
 - PD high clears the sequencer at once, with or without CLK; CLK may stop
   during power-down and restart after PD falls.
-- DOUT changes once a cycle, while CLK is high (phase 1), and is stable at
-  the falling CLK edge, where it is read; READY rises with the first valid
-  bit and is read at the same edge. DOUT is the same held bit that the
+- DOUT changes once a cycle, in phase 1 (p1, inside CLK's high half), and
+  is stable at the falling CLK edge, where it is read; READY rises with the
+  first valid bit and is read at the same edge. DOUT is the same held bit that the
   loop feeds back; with CLK stopped low it keeps its last value, so only
   bits with READY high count.
 
@@ -136,8 +180,9 @@ Other targets: `make netlists` (the sequencer's standard-cell netlist from
 | `rtl/` | the sequencer (SystemVerilog) and its Yosys script |
 | `sizing/` | gm/ID tables and the FoM sizing of ota1 |
 | `benches/` | ngspice decks and command benches, with their measurement code |
-| `signoff/` | the sign-off configuration, the locked limits (a copy) and the pending list |
-| `tests/` | pytest tests of the measurement and generator code; `tests/cases/` their inputs |
-| `docs/` | interfaces, design review table, design failures |
+| `layout/` | the gdstk scripts that draw ota1 and int1 (sc1 and the assembly), the kit's layers and PCells, the layout-rule script |
+| `signoff/` | the sign-off configurations (`mimbit` of kind models; `ota1`, `int1` of kind analog), the locked limits (copies), the pending list; `crossings/` the crossing runs' configuration |
+| `tests/` | pytest tests of the measurement, layout and generator code; `tests/cases/` their inputs; `tests/faults/` the planted faults (patches) |
+| `docs/` | interfaces, design review table, design failures, the crossings |
 | `doc/` | the second design review |
-| `tools/` | the netlister for the sequencer, the block-diagram generator |
+| `tools/` | the netlister for the sequencer, the generators of the block diagram and the plots |

@@ -146,7 +146,7 @@ count; see the next entry) and one shared reset inverter, 334
 transistors; the edge corners.
 Still open: the conversion time (README, simulation time).
 
-## READY decoded from the count can glitch (open)
+## READY decoded from the count could glitch
 
 Seen: reading rtl/seq.sv again after the sign-off run of 122d68c and the
 CI runs of 8e88b7a to ea1d698: READY and rst_int are the decode
@@ -159,7 +159,12 @@ transistors). With that netlist, CI on a clean clone had ngspice stop the
 tt wake bench in all three attempts ("timestep too small" at 21.0, 9.0
 and 3.1 us) and one tt conversion deck at 87.9 us, with no time left to
 rerun; the change was taken back.
-Open: listed in signoff/pending (seq-ready-glitch).
+Fixed since: READY and rst_int come from their own flip-flop again (8
+flip-flops), now that the wake bench runs robustly (2 us step limit,
+corners in the clock edges: docs/failures.md, simulation cost): `wake` at
+tt and ff_hot ran at its first attempt with it (wake_us 10.315 and
+11.236 us, as before), and `make dr10` with N_WAKE = 4 still prints no
+wake-up time (summing nodes 60.3 and 45.3 mV from vcmi at the first bit).
 
 ## `.options interp` wrote values of tens of volts
 
@@ -279,9 +284,10 @@ Fix: p1d's fall and p1db's rise are slow (weak long-L drivers, about
 is 2/5 of VDDA from a divider of rhigh units (0.43 V at 1.08 V, 0.53 V at
 1.32 V), so it rises with the supply where the dip is largest and stays
 low where the PMOS pair's tail needs the room. A third of VDDA left 3 mV
-at ss_cold, 3/8 left 50 mV. Now (schematic, `signoff sim ... int1`):
-lowest node 121 mV (tt), 78 mV (ss_cold), 175 mV (ff_hot), 80 to 165 mV
-at the crossings (docs/crossings.md).
+at ss_cold, 3/8 left 50 mV (both on the schematic). Now (int1 from its
+extracted layout, CI on a clean clone of 7f3f0e6): lowest node 165 mV
+(tt), 92 mV (ss_cold), 235 mV (ff_hot); 119 to 223 mV at the crossings
+(docs/crossings.md).
 A first version of the slow edges gated p2 on p1d alone: p2 could start
 while the gates' PMOS halves still conducted (the input tied to the
 reference for a moment), which made the dips look smaller than they are
@@ -319,24 +325,32 @@ hold latch clocked by CLK instead (the planted fault
 tests/faults/clkgen_latch_on_clk.patch), the clkgen bench shows dp rising
 to 1.2 V in the p2 after a flip 2 ns after CLK's fall.
 
-## ota1's gain at two crossings, and the noise at two (open)
+## ota1's gain at two crossings (mended), and the noise at one (open)
 
-Seen: the crossing runs (docs/crossings.md): ota1's least gain over the
-y1 swing 59.2 dB at ss, -40 C, 1.08 V with bcs passives and 59.9 dB at
-ss, 105 C, 1.08 V (row 1: 60 dB); the noise estimate 26.2 uVrms at ss,
-105 C, 1.08 V and 25.1 uVrms at ff, 105 C, 1.08 V (row 3: 25 uVrms).
-Cause: the PMOS cascode's gate sits I x R below pb on a rhigh resistor
-(Xr1): with bcs resistors and cold the top sources leave saturation (gain
-61.1 dB even at zero output), and hot at 1.08 V the cascode leaves no room
-at the top of the swing. The noise is ota1's flicker (18-21 uVrms of it),
-over its budget since the sizing (sizing/fom.py prints 16.6 uVrms at tt
-against 8).
-Tried (three attempts, hand runs in build/me/r1 with the ota1 bench): Xr1
-of 11, 14 and 17 um: ss, -40 C, bcs 59.2 / 62.9 / 65.6 dB against ss,
-105 C, 1.08 V 59.9 / 56.7 / 53.8 dB. One resistor cannot serve both.
-Open: a cascode bias that tracks the top sources' saturation voltage (a
-wide-swing replica bias) and a larger input pair or chopping for the
-flicker; listed in signoff/pending.
+Seen: the first crossing runs (docs/crossings.md; build/me/crossings/run2,
+int1 and ota1 extracted): ota1's least gain over the y1 swing 59.2 dB at
+ss, -40 C, 1.08 V with bcs passives and 59.9 dB at ss, 105 C, 1.08 V
+(row 1: 60 dB); the noise estimate 26.2 uVrms at ss, 105 C, 1.08 V and
+25.1 uVrms at ff, 105 C, 1.08 V (row 3: 25 uVrms).
+Cause of the gain: the PMOS cascode's gate sat I x R below the top
+sources' bias on a rhigh resistor (Xr1): with bcs resistors and cold the
+top sources left saturation (61.1 dB even at zero output), and hot at
+1.08 V the cascode left no room at the top of the swing.
+Tried: Xr1 of 11, 14 and 17 um (hand runs in build/me/r1): 59.2 / 62.9 /
+65.6 dB at ss, -40 C, bcs against 59.9 / 56.7 / 53.8 dB at ss, 105 C,
+1.08 V: one resistor cannot serve both.
+Fix: the cascode's gate from a diode-connected PMOS at the cascodes' L and
+about 18 times their current density (Xmpcb, with its own 5 uA sink Xmn6),
+so that the top sources' drain-source voltage tracks their saturation
+voltage over process and temperature; W of 0.8, 1.0 and 1.2 um tried
+(build/me/wsw): least gain over the corners and crossings 59.7, 61.8 and
+60.9 dB; 1.0 um kept. Now 61.8 dB at the lowest crossing (ff, 105 C,
+1.08 V), kept as rows of the configuration with `at`.
+The noise: ota1's flicker noise (18-21 uVrms of it), over its budget since
+the sizing (sizing/fom.py prints 16.6 uVrms at tt against 8). With the new
+cascode bias it fell to 25.14 uVrms at ss, 105 C, 1.08 V (24.5 at ff,
+105 C, 1.08 V): still 0.6% over there. Open: a larger input pair or the
+chopped first integrator; listed in signoff/pending (crossing-noise).
 
 ## Simulation cost of the whole-macro runs (design review RV5): three attempts
 

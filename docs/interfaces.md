@@ -37,15 +37,19 @@ Changes from the architecture's port list, with their reasons:
   p1 and p2 never overlap. p1d and p2d are the delayed phases: they fall
   after p1 and p2 fall (bottom-plate sampling: the switch at the OTA side
   opens first) and drive the input and reference side of each capacitor.
-- `bit` follows q while CLK is high and holds it while CLK is low (a latch
-  in clkgen). `dp = p2d AND bit`, `dn = p2d AND NOT bit`: on the positive
-  side of each DAC capacitor dp selects VREFP and dn selects VREFN; on the
+  p1d falls and p1db rises slowly (about 4 ns at tt), so that the input
+  gates open gently, and p2 starts only once p1db is high (design review
+  RV1).
+- `bit` follows q while p1 is high and holds it otherwise (a latch in
+  clkgen, open only after p2d has fallen: design review RV2).
+  `dp = p2d AND bit`, `dn = p2d AND NOT bit`: on the positive side of each
+  DAC capacitor dp selects VREFP and dn selects VREFN; on the
   negative side the other way round. With bit = 1 the loop subtracts VR
   from the input.
 - `cmpclk` rises after p1 rises and falls with p1: the comparator decides
   y2 while int2 holds. q = 1 when `inp > inn` at the decision. DOUT = bit,
-  buffered: it changes in phase 1 and holds from CLK's fall, where it is
-  read, to the next phase 1; with CLK stopped low it keeps its last value
+  buffered: it changes in phase 1 and holds from p1's fall (a few gate
+  delays after CLK's fall, where it is read) to the next phase 1; with CLK stopped low it keeps its last value
   (READY marks the valid bits).
 - `rst` (from seq's `rst_int`) high resets both integrators: NMOS switches
   tie the summing nodes to vcmi and a transmission gate shorts outp to
@@ -55,7 +59,9 @@ Changes from the architecture's port list, with their reasons:
 - `ib1`, `ib2`: currents that the bias block sources from VDDA into the
   OTA's `ib` port, where an NMOS diode of the OTA takes them to VSS.
   Nominal 10 uA (ib1) and 5 uA (ib2) at tt.
-- `vcmi`: the OTA input common mode, about 0.25 V, from the bias block.
+- `vcmi`: the OTA input common mode, 2/5 of VDDA (0.43 to 0.53 V), from a
+  divider in the bias block (it rises with the supply: docs/failures.md,
+  design review RV1); it falls to VSS in power-down.
 - `vcm`: the output common mode, 0.6 V, from the VCM pin.
 
 ## Integrator signs
