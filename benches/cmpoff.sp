@@ -4,7 +4,9 @@ Mimbit cmpoff bench: input offset of the comparator (mismatch samples)
 * approximation search of 11 trials between -30 and +30 mV (a step of
 * 30 uV at the end). Each trial is a transient of two decisions: one of
 * -10 mV (q = 0), then one of the trial value, read at the end of its
-* evaluation. A run keeps its mismatch sample across the trials.
+* evaluation. A run keeps its mismatch sample across the trials. No value
+* when the search ends within one step of either end (a comparator stuck at
+* one output walks it there, and ten such samples would have no spread).
 * Input common mode 0.6 V (VCM, int2's output level), each side through
 * 2 kOhm and 0.5 pF (as benches/cmp.sp). The comparator's clock is a bench
 * source through 50 Ohm with 0.3 ns edges (clkgen's cmpclk driver gives
@@ -57,5 +59,9 @@ while trials < 11
   destroy
 end
 let offset_mv = 1e3*(lo + hi)/2
-echo "offset_mv = $&offset_mv"
+if abs(offset_mv) < 29.9
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset_mv: no value, the search ended at its bound ($&offset_mv mV)"
+end
 .endc
