@@ -5,7 +5,7 @@ Whole-macro transients with a PULSE clock stopped at clock edges with
 "timestep too small"; the clock is now a PWL source (benches/clock.py),
 which ran past those instants (docs/failures.md). Should a run still stop
 so, it is run again with another integration method or step limit: the
-attempts below are tried in order, at most once each; any other ngspice
+bench's attempts are tried in order, at most once each; any other ngspice
 error, or the last attempt failing, is a failure. The attempt that made the
 figures is printed.
 """
@@ -15,14 +15,6 @@ import subprocess
 import threading
 from pathlib import Path
 
-# (what it is, the .option line, the factor on the step limit): the default
-# attempts, at the tolerance of the wake bench. A bench may give its own,
-# with more fields after these; make_deck gets every field but the first.
-ATTEMPTS = [
-    ("gear", ".option reltol=1e-4 trtol=20", 1.0),
-    ("trapezoidal", ".option reltol=1e-4 trtol=20 method=trap", 1.0),
-    ("gear, a quarter of the step limit", ".option reltol=1e-4 trtol=20", 0.25),
-]
 TIMESTEP = re.compile(r"(?i)timestep too small[^\n]*")
 ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*singular matrix.*|fatal.*)$")
 
@@ -31,8 +23,12 @@ class LadderError(Exception):
     pass
 
 
-def run(folder, stem, make_deck, stop=None, attempts=ATTEMPTS):
+def run(folder, stem, make_deck, attempts, stop=None):
     """Run make_deck(option_line, step_factor, ...) in folder until one attempt passes.
+
+    attempts: (what it is, the .option line, the factor on the step limit,
+    and any more fields) for each attempt, in order; make_deck gets every
+    field but the first.
 
     Returns (log text, attempt number from 1). Raises LadderError otherwise,
     and also as soon as the event stop is set (another run of the same bench

@@ -203,7 +203,7 @@ def main():
         out = folder / f"mod_{name}.txt"
         start = time.monotonic()
         try:
-            log, attempt = ladder.run(folder, f"mod_{name}", lambda option, factor: deck(INPUTS[name], header, netlist, parents, out, option, factor), stop, ATTEMPTS)
+            log, attempt = ladder.run(folder, f"mod_{name}", lambda option, factor: deck(INPUTS[name], header, netlist, parents, out, option, factor), ATTEMPTS, stop)
             return log, attempt, (time.monotonic() - start) / 60
         except ladder.LadderError:
             stop.set()     # the other input's figures can no longer count: end its run

@@ -87,7 +87,7 @@ def main():
     parents.write_text(parents_text())
     template = DECK.read_text()
     start = time.monotonic()
-    log, attempt = ladder.run(folder, "wake", lambda option, factor: deck(template, header, netlist, parents, option, factor), attempts=ATTEMPTS)
+    log, attempt = ladder.run(folder, "wake", lambda option, factor: deck(template, header, netlist, parents, option, factor), ATTEMPTS)
     minutes = (time.monotonic() - start) / 60
     figures = FIGURE.findall(log)
     if not figures:

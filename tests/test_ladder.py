@@ -25,11 +25,19 @@ def deck(option, factor):
     return f"* t\n{option}\n.tran 2n 1u 0 {20e-9 * factor:.4g}\n.end\n"
 
 
+# gear, then the trapezoidal method, then gear at a quarter of the step limit
+ATTEMPTS = [
+    ("gear", ".option reltol=1e-4 trtol=20", 1.0),
+    ("trapezoidal", ".option reltol=1e-4 trtol=20 method=trap", 1.0),
+    ("gear, a quarter of the step limit", ".option reltol=1e-4 trtol=20", 0.25),
+]
+
+
 def test_second_attempt_after_a_timestep_stop(tmp_path, monkeypatch):
     # the stand-in stops on the gear decks and passes the trapezoidal one
     env = fake_ngspice(tmp_path, 'if grep -q trap "$2"; then echo "x = 1"; else echo "doAnalyses: TRAN:  Timestep too small; time = 1e-6"; fi\n')
     monkeypatch.setenv("PATH", env["PATH"])
-    text, number = ladder.run(tmp_path, "d", deck)
+    text, number = ladder.run(tmp_path, "d", deck, ATTEMPTS)
     assert number == 2
     assert "x = 1" in text
     assert (tmp_path / "d.attempt1.log").exists()
@@ -39,20 +47,20 @@ def test_every_attempt_stopping_fails(tmp_path, monkeypatch):
     env = fake_ngspice(tmp_path, 'echo "Timestep too small; time = 2e-6"\n')
     monkeypatch.setenv("PATH", env["PATH"])
     with pytest.raises(ladder.LadderError, match="every attempt"):
-        ladder.run(tmp_path, "d", deck)
+        ladder.run(tmp_path, "d", deck, ATTEMPTS)
 
 
 def test_other_error_is_not_retried(tmp_path, monkeypatch):
     env = fake_ngspice(tmp_path, 'echo "Error: unknown subckt"; exit 1\n')
     monkeypatch.setenv("PATH", env["PATH"])
     with pytest.raises(ladder.LadderError, match="attempt 1"):
-        ladder.run(tmp_path, "d", deck)
+        ladder.run(tmp_path, "d", deck, ATTEMPTS)
 
 
 def test_a_failed_measure_is_no_ngspice_error(tmp_path, monkeypatch):
     env = fake_ngspice(tmp_path, 'echo "Error: measure  t1  when(WHEN) : out of interval"; echo "y = 2"\n')
     monkeypatch.setenv("PATH", env["PATH"])
-    text, number = ladder.run(tmp_path, "d", deck)
+    text, number = ladder.run(tmp_path, "d", deck, ATTEMPTS)
     assert number == 1
 
 
@@ -76,7 +84,7 @@ def test_stop_ends_a_running_attempt(tmp_path, monkeypatch):
     stop = threading.Event()
     stop.set()
     with pytest.raises(ladder.LadderError, match="stopped"):
-        ladder.run(tmp_path, "d", deck, stop)
+        ladder.run(tmp_path, "d", deck, ATTEMPTS, stop)
 
 
 def test_a_bench_gives_its_own_attempts(tmp_path, monkeypatch):
@@ -84,7 +92,7 @@ def test_a_bench_gives_its_own_attempts(tmp_path, monkeypatch):
     env = fake_ngspice(tmp_path, 'if grep -q "reltol=1e-4" "$2"; then echo "x = 3"; else echo "Timestep too small; time = 3e-6"; fi\n')
     monkeypatch.setenv("PATH", env["PATH"])
     attempts = [("a", ".option reltol=1e-3 trtol=40", 1.0), ("b", ".option reltol=1e-3 trtol=20", 0.4), ("c", ".option reltol=1e-4 trtol=20", 0.4)]
-    text, number = ladder.run(tmp_path, "d", deck, attempts=attempts)
+    text, number = ladder.run(tmp_path, "d", deck, attempts)
     assert number == 3
     assert (tmp_path / "d.attempt2.log").exists()
 
@@ -103,4 +111,4 @@ def test_error_behind_a_progress_line_is_seen(tmp_path, monkeypatch):
     env = fake_ngspice(tmp_path, 'printf " Reference value :  1.0e-05\\rError: time reversal in Icarus Shim VPI!\\n"\n')
     monkeypatch.setenv("PATH", env["PATH"])
     with pytest.raises(ladder.LadderError, match="time reversal"):
-        ladder.run(tmp_path, "d", deck)
+        ladder.run(tmp_path, "d", deck, ATTEMPTS)
