@@ -125,7 +125,11 @@ conversion-time, conversion-second-attempt).
 The whole of CI: 1,687 s (28.1 min for `make test`) on this machine's
 8 cores, **144.3 core-minutes** (the processor time of everything `make
 test` ran, printed by `.ci/run`); on 2 cores that is about 75 min of the
-120 min CI is given. Before: 28 min and 182 core-minutes (2d12882).
+120 min CI is given. CI on a clean clone of 071115e (two cleanups after
+7f3f0e6: the comparator-offset search gives no value at its bound, and
+the attempt lists move into the benches) gave the same figures, the same
+second attempts, 1,716 s and 149.5 core-minutes. Before: 28 min and 182
+core-minutes (2d12882).
 
 ## Set-up
 
