@@ -6,6 +6,10 @@
 #   make convert    the whole macro converting +-0.25 V at the typical corner
 #   make test       the project's own tests, the layout rules script, then signoff run on each configuration
 #   make crossings  every block's shortest bench at the five crossings (outside CI; docs/crossings.md)
+#   make range      the model's DC transfer and input range at the three corners and over
+#                   six mismatch samples, with the datasheet's model plots (outside CI; docs/range.md)
+#   make seqbench   the sequencer's self-checking bench and reset test (Icarus)
+#   make flow       the sequencer through the kit's stock OpenROAD flow (build/seqflow)
 #
 # Simulation output goes under build/ only.
 
@@ -16,7 +20,7 @@ LIB_TT   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout rules crossings seq sizing sizing-tables convert pytest signoff test clean dr10
+.PHONY: all netlists layout rules crossings range seq seqbench flow sizing sizing-tables convert pytest signoff test clean dr10
 
 all: netlists layout
 
@@ -82,3 +86,19 @@ crossings: netlists layout
 # ---- design review DR10 (a recorded run, not part of make test) ----
 dr10: seq
 	bash tests/dr10.sh
+
+# ---- the sequencer's bench and flow, by hand (signoff runs both as benches) ----
+seqbench: seq
+	$(PYTHON) benches/seq.py build/seqbench
+
+flow: seq
+	$(PYTHON) benches/flow.py
+
+# ---- the model's DC transfer and range (design review RV4; a recorded run,
+# not part of make test): the three corners, then six mismatch samples at tt,
+# then docs/range.md and the datasheet's model plots from those runs ----
+range: netlists layout
+	signoff sim signoff/range/range.toml range --corner tt,ss_cold,ff_hot -j $(CORES) --samples 0 --out build/range/corners
+	signoff sim signoff/range/range.toml range --corner tt --samples 6 -j $(CORES) --out build/range/mismatch
+	$(PYTHON) tools/range_table.py build/range docs/range.md
+	$(PYTHON) tools/plot_model.py build/range/corners/spec/range/tt/params.json "model, block runs at tt (make range, build/range/corners)" docs/model

@@ -10,7 +10,16 @@ thread each), and prints
     err_pct_fs = N      the worse conversion error of the two, % of FS
 
 with the error of each input, the READY time, the attempt that made it and
-the minutes each run took (minutes_pos, minutes_neg) beside it. The macro
+the minutes each run took (minutes_pos, minutes_neg) beside it, and
+
+    agree_pct_fs = N    the model against the transistors on +0.25 V, % of FS
+
+While the two conversions run, the model's block runs (model/blocks.py)
+are made in $SIGNOFF_DIR/model at the same corner, from the same netlist;
+the model (model/loop.py) then converts +0.25 V from reset with those
+parameters, its noise sequences off (ngspice's devices are silent in a
+transient, so the transistors' conversion has no noise either), and its
+first 200 bits go through the same sinc2 average (benches/modmeas.py). The macro
 starts in power-down; PD falls at 0.5 us; after READY the first 200 bits
 are kept, and their sinc2 average (benches/modmeas.py) is the converted
 value.
@@ -47,16 +56,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import clock  # noqa: E402
 import ladder  # noqa: E402
 import modmeas  # noqa: E402
 import seqcosim  # noqa: E402
+from model import bench as model_bench, blocks as model_blocks, loop as model_loop  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = clock.PERIOD
 DELAY = 10e-9           # first CLK rising edge
 PD_RELEASE = 0.5e-6
 INPUTS = {"pos": 0.25, "neg": -0.25}
+AGREE_INPUT = "pos"     # the model is compared with the transistors on +0.25 V
 # The sources' own capacitance at the macro's pins: the routing from the
 # input pads (INP, INN), the local decoupling of the reference and VCM
 # buffers (VREFP, VREFN, VCM) and the routing of the digital inputs.
@@ -209,11 +221,20 @@ def main():
             stop.set()     # the other input's figures can no longer count: end its run
             raise
 
+    def model_params():
+        try:
+            return model_bench.corner_params(folder / "model", header, netlist, float(os.environ["SIGNOFF_TEMP"]), jobs=1)
+        except model_blocks.BlockError:
+            stop.set()
+            raise
+
     print("mod: the sequencer is co-simulated from build/seq/seq_syn.v (Icarus, d_cosim); every other block is transistors")
-    with ThreadPoolExecutor(len(INPUTS)) as pool:
+    with ThreadPoolExecutor(len(INPUTS) + 1) as pool:
+        model_run = pool.submit(model_params)
         done = dict(zip(INPUTS, pool.map(convert, INPUTS)))
+        params, shown = model_run.result()
     samples = sample_times(end_time())
-    errors = {}
+    errors, averages = {}, {}
     for name, vin in INPUTS.items():
         times, dout, ready, y1, y2 = read_waves(folder / f"mod_{name}.txt")
         usable = samples[samples < times[-1]]
@@ -222,6 +243,7 @@ def main():
             raise modmeas.MeasureError(f"{name}: READY rose after rising edge {first}, not {ready_sample()} as N_WAKE = {n_wake()} gives: the sequencer miscounted (docs/failures.md)")
         average = modmeas.sinc2_average(bits)
         errors[name] = modmeas.error_pct_fs(average, vin)
+        averages[name] = average
         after = times >= usable[first]
         print(f"vin_{name}_v = {vin}")
         print(f"attempt_{name} = {done[name][1]}")
@@ -232,6 +254,15 @@ def main():
         print(f"ones_{name} = {bits[:modmeas.CYCLES].mean():.4f}")
         print(f"y1_peak_{name}_v = {np.max(np.abs(y1[after])):.4f}")
         print(f"y2_peak_{name}_v = {np.max(np.abs(y2[after])):.4f}")
+    # the model on the same input, from reset, noise off
+    u = np.full(modmeas.CYCLES, INPUTS[AGREE_INPUT])
+    v, _, _ = model_loop.simulate(params, u, noise=False)
+    model_average = modmeas.sinc2_average((v > 0).astype(int))
+    transistor_average = averages[AGREE_INPUT]
+    for name in ("a1", "b2", "c2", "gain1_least_db", "gain2_least_db", "settle1_pct", "offset1_mv", "cmp_offset_mv"):
+        print(f"model_{name} = {shown[name]:.6g}")
+    print(f"model_avg_{AGREE_INPUT}_v = {model_average:.6f}")
+    print(f"agree_pct_fs = {100 * abs(model_average - transistor_average) / modmeas.FULL_SCALE:.4f}")
     print("seq_cosim = 1")
     print(f"err_pct_fs = {abs(modmeas.worst(errors)):.4f}")
 
@@ -239,5 +270,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (modmeas.MeasureError, ladder.LadderError, seqcosim.CosimError, KeyError) as error:
+    except (modmeas.MeasureError, ladder.LadderError, seqcosim.CosimError, model_blocks.BlockError, model_loop.ParamsError, KeyError, ValueError) as error:
         sys.exit(f"mod: {error}")

@@ -17,6 +17,10 @@
 *       output; gain_db = the least dVout/dVin over 0.0425 V steps of a DC sweep of the
 *       differential output from -0.34 to +0.34 V (y2 stays within +-0.25 V, architecture;
 *       the same span as ota1's bench is kept), with tolerances tightened to 1e-6 relative and 10 nV for that sweep.
+*       The sweeps go on to +-0.51 V (12 steps each way) for the model (model/blocks.py),
+*       which reads every step as an echoed line 'gain_curve <output V> <dVout/dVin> <CM
+*       error mV>' (design review RV4: the gain over the y2 swing of the whole input
+*       range); gain_db and its CM check keep to the first 8 steps each way.
 *   xt  differential loop gain with Tian's double injection (voltage, then current) at the OTA
 *       inputs, in int2's integration-phase network: Ci2 = 1 pF from each output to its summing
 *       node; Cs2y = 0.5 pF (bottom plates shorted across in p2) and Cs2r = 0.25 pF (to the
@@ -283,8 +287,8 @@ end
 option reltol=1e-6 vntol=1e-8
 let gmin = 1e12
 let errg_mv = 0
-foreach lim 0.34 -0.34
-  let stp = $lim/8
+foreach lim 0.51 -0.51
+  let stp = $lim/12
   dc vvd 0 $lim $&stp
   let od = v(goutp) - v(goutn)
   let id = v(ginp) - v(ginn)
@@ -292,15 +296,21 @@ foreach lim 0.34 -0.34
   let m = 1
   while m < length(od)
     let g = abs((od[m] - od[m-1])/(id[m] - id[m-1]))
-    if g < gmin
-      let gmin = g
-    end
-    if cme[m] > errg_mv
-      let errg_mv = cme[m]
+    let ym = (od[m] + od[m-1])/2
+    let cm_mv = cme[m]
+    echo "gain_curve $&ym $&g $&cm_mv"
+*   the row's least gain and CM error over the first 8 steps (+-0.34 V)
+    if m <= 8
+      if g < gmin
+        let gmin = g
+      end
+      if cme[m] > errg_mv
+        let errg_mv = cme[m]
+      end
     end
     let m = m + 1
   end
-  let vdo = od[length(od)-1]
+  let vdo = od[8]
   let gdb = db(gmin)
   echo "swing to $&vdo V: least gain so far $&gdb dB, worst CM error $&errg_mv mV"
 end

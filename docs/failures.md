@@ -437,3 +437,64 @@ never printed (fixed, tests/test_wake.py).
   the row's width and had passed by chance); no track for pcb (the diode's
   drain now joins its gate on Metal1); pdb's Metal4 line crossed fp (the
   row was re-centred; it keeps its left part in place now).
+
+## The model and its block runs
+
+- **SNDR estimate spread above 0.3 dB at 2^17 points.** The standard
+  deviation of the model's -6 dBFS SNDR over noise seeds (Hann window, 3
+  signal bins, bins 0-2 left out) was 0.38 dB at 2^17 points with about
+  14 uVrms of in-band noise (half of it flicker), 0.42 dB with 20 uVrms,
+  0.34 dB for the ideal loop with 20 uVrms white; 0.33/0.30/0.21 dB at 2^18.
+  Cause: adjacent Hann bins' powers correlate, so ~500 band bins act as
+  ~260 independent ones, and flicker power sits in the lowest few. Fix: a
+  record of 2^19 points (bin 205, 1000.98 Hz): 0.18/0.23/0.13 dB over 32
+  seeds (`python3 -m model.dcsweep PARAMS --spread 32`, example parameter
+  sets in tests/cases). The model bench prints its own spread over its
+  three seeds (sndr_spread_db).
+- **Noise lost to rounding at high SNDR.** Taking the noise as the band's
+  sum less the signal's bins lost it near 100 dB (1e-10 of the sum). Fix:
+  the noise is summed over the bins outside the signal's three.
+- **The DC sweep ran on every core.** np.convolve (the sinc2 triangle)
+  went through the BLAS library, whose threads spun on all cores: 27 s
+  wall, 3 min of processor time. Fix: the triangle written out, the line
+  fit in closed form: 12 s wall, 13 s processor time.
+- **The textbook in-band noise at -6 dBFS** (no failure): the ideal loop
+  against pi^4/(5 OSR^5) Delta^2/12 (Schreier and Temes, "Understanding
+  Delta-Sigma Data Converters", ch. 2; quantiser gain 8, Delta = 1 V): -0.1
+  dB at -20 dBFS, +3.4 dB at -6 dBFS, where |8 y2| reaches 2.1 V and the
+  quantisation error is no longer uniform (variance 0.138 V^2 against
+  0.083). The test compares -20 dBFS with the formula and -6 dBFS with the
+  run's own error variance (+1.2 dB), each within 2 dB.
+- **The model's gain table refused the OTA decks' signed sweep.** The loop
+  takes each OTA's gain against |output|; the decks print both signs.
+  Fix: model/blocks.fold averages the two sides' gains at each |y|.
+- **int1's probes named the schematic's nets.** Run by the model's own
+  command, benches/int1.sp's `v(xdut.xsc.tp)` found no vector in the drawn
+  int1's flat extraction (signoff renames such probes for its own decks).
+  Fix: model/blocks.prepare renames a probe into a flat cell to the
+  extraction's net (xsc_tp) where that net exists.
+- **capratio's phase sources could not be altered to a parameter.** `alter
+  vq1b = $&vddd` failed (a .param is no vector); the value is taken from
+  the source itself (`@vddd[dc]`), and every vector is made in the const
+  plot before the first analysis, as the deck's comment says.
+
+## The sequencer's bench and flow
+
+- **Icarus 13's `$isunknown` of a concatenation of nets** returned 1 for
+  known nets (checked with a four-line module): every sample counted as an
+  unknown output. Fix: one `$isunknown` per output.
+- **A 10 ps release read as 9 ps**: times in ns as reals under `timescale
+  1ns/1ps` truncated 0.01 ns. Fix: every time a whole number of ps
+  (`timescale 1ps/1ps`, the period as 195,312 + 195,313 ps).
+- **N_WAKE = 1 does not compile** (cause found, not changed): `W =
+  $clog2(1)` is 0, so `count` has no width. N_WAKE = 2, 4, 16, 32 and 100
+  run with no failure; the design's is 24, and benches/seq.py fails for an
+  N_WAKE it cannot compile.
+- **PDN-0185 with a 40 um core**: the platform's TopMetal straps (75.6 um
+  pitch, 13.6 um offset) did not fit. Fix: die 140 x 140 um, core 100 x
+  100 um, the stock grid kept.
+- **dsec proved a planted difference equivalent**: `dsec` on one miter
+  file compares the network with itself. Fix: two AIGER files, `dsec
+  gold.aig gate.aig`, every flip-flop from 0 (`setundef -zero -init`
+  before `write_aiger -zinit`; without it each flip-flop's start was a
+  free input). Two planted differences are then found.

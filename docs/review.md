@@ -28,5 +28,5 @@ run named is the one that made the figure.
 | RV1 | between p1 and p2 the Cs1 plates float, and the input gates' charge takes them below VSS; the stops come near clock edges | `int1` bench: steps of u - v VR = +0.75, -0.75, +1.0, -1.0 V after a reset, printing the lowest tp, tn, sump, sumn (`node_min_mv`, project row `int1_nodes_above_vss`: >= 0) at every corner; the crossings (docs/crossings.md) | before the fix: tp -92 mV (tt), -262 mV (ff, -40 C, 1.32 V); sump -43 and -122 mV. Causes (docs/failures.md): the input gates' fast opening dipped the input node with the plates; the reference step pulls the summing node by about 0.35 V before the OTA answers, with vcmi lowest where that was largest. Fix: p1d/p1db open the gates slowly and p2 waits for p1db; vcmi = 2/5 of VDDA. After (CI on a clean clone of 7f3f0e6, int1 extracted): lowest node 165 / 92 / 235 mV at tt / ss_cold / ff_hot, 119 to 223 mV at the five crossings (docs/crossings.md). Not covered by the bench: in the first microsecond after a PD release (vcmi and the bias still rising) the plates reach -0.13 V in the wake deck (listed, wakeup-plates). At 1e-3 the stops remain (RV5) |
 | RV2 | clkgen's hold latch open while p2d still gates the DAC; q moved once during the comparator's reset | `clkgen` bench: q flips 2 ns after CLK falls, `hold_dp_mv` (project row `clkgen_dac_held`, <= 100 mV); `cmp` bench (new): +-0.1 mV, +-7 mV and +-2 uV decisions against the previous one, the held output through the reset, resolve time, kickback, at every corner (project rows `cmp_*`) | the latch is open in p1 only; the SR latch's inputs are gated by cmpclk, so the reset cannot set or reset it. The move seen once was not reproduced (q moves at most 35 mV through the reset, before the gating too); its cause is not found (docs/failures.md). The planted fault `clkgen_latch_on_clk` (the latch on CLK) makes dp rise to 1.2 V in that p2 and fails `clkgen_dac_held` |
 | RV3 | the ota1, ota2 and int1 benches fed a fixed 10 uA and vcmi = 0.25 V | the three benches (and `clkgen`, `ota1off`) now take ib and vcmi from `bias.spice`, one bias block per OTA instance | before (fixed bias, sign-off run of 122d68c): ota1 gain 73.1/66.9/71.1 dB; after, with the bias: README (ota1's cascode bias was changed too, after the crossings); ota2's gain fell to 54.6 dB at ss_cold (no row; for the model) |
-| RV4 | nothing checks the range between +-0.25 V and full scale | the model's DC sweep (not built yet) | open: the model comes with the next step; listed in signoff/pending (`model`) |
+| RV4 | nothing checks the range between +-0.25 V and full scale | the model's DC sweep over +-0.5 V with block runs at each corner and over 6 mismatch samples at tt (`make range`, model/range.py, docs/range.md; stable = both integrators within the +-0.489 V over which the OTA decks now measure gain, and the average within 1 % FS); ota1's gain curve to +-0.51 V (benches/ota1.sp, `gain_curve` lines) read at the peak y1 of that range | recorded run (build/range, model fed by block runs, int1 and ota1 extracted): largest stable input -0.385/+0.390 V (tt), -0.400/+0.385 V (ss_cold), -0.385/+0.395 V (ff_hot), narrowest over the 6 samples +-0.370 V: the datasheet states +-0.37 V (74 % FS) as the usable DC range; peak y1 over it 0.406 V, where ota1's gain is 72.6/61.5/71.9 dB (at rest 74.0/65.4/72.7 dB); offset (untrimmed) mean -0.035 mV, 3 sigma 3.8 mV; gain error -0.010/-0.027/-0.012 %; INL at most 0.0016 % FS; SNDR 79.1 dB at -3 dBFS, 42-45 dB at 0 dBFS (past the stable range) |
 | RV5 | CI took 182 core-minutes; each conversion 26-27 min, each wake run 13 min; a wake run needed a second attempt | where the time goes (ngspice's rusage on a 10-cycle run); `mod` and `wake` print their minutes and attempt; `.ci/run` prints CI's core-minutes; every attempt in docs/failures.md | the sequencer co-simulated in `mod` (d_cosim), gear at 1e-4 then trapezoidal, `wake` at a 2 us step limit with corners in the clock edges: on the schematic 9.8-10.0 min a conversion and 8.2-8.6 min a wake run (targets 8 and 5); looser tolerances still stop or feed the DAC another bit. CI on a clean clone of 7f3f0e6, with int1 extracted: 28.1 min, 144.3 core-minutes (about 75 min on 2 cores); conversions 16.4-18.3 min and wake runs 13.7-13.9 min with nine at once; the +0.25 V conversion needed its second attempt at tt and ss_cold. Not met: listed (conversion-time, conversion-second-attempt) |
