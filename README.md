@@ -34,13 +34,19 @@ sc1's switch row and ota1 below.)
 
 ## Results
 
-Figures of CI on a clean clone of commit 7f3f0e6 (`.ci/run`, empty HOME,
-2026-12-25; run folders build/signoff/mimbit, build/signoff/ota1,
-build/signoff/int1 of that clone): `signoff run` ended SIGNOFF PASS for
-`ota1` and `int1` (kind analog: zero DRC errors in the kit's deck, LVS
-match, rows 1 and 2 on the extracted layout) and SIGNOFF OPEN for `mimbit`,
-with only the model's and the sequencer's bench and flow rows failing, all
-in `signoff/pending`.
+Figures of CI on a clean clone of commit 8591fbf (`.ci/run`, empty HOME,
+2026-12-26; run folders build/signoff/mimbit, build/signoff/ota1,
+build/signoff/int1 of that clone): `signoff run` ended **SIGNOFF PASS** on
+all three configurations: `ota1` and `int1` (kind analog: zero DRC errors
+in the kit's deck, LVS match, rows 1 and 2 on the extracted layout, the
+layout fault caught) and `mimbit` (every row of the specification met at
+every corner, the three planted faults of its configuration caught; the
+stretch row SNDR >= 80 dB is printed as missed and gates nothing).
+`signoff/pending` still lists what the project's own runs found unmet
+(simulation time, a second attempt, the noise at one crossing, the plates
+at power-up) and the missing power-on reset. The datasheet
+(docs/datasheet.md) gives every figure with its limit, worst corner,
+margin and source.
 Sources: the first integrator int1 (ota1, sc1 and their wiring) and ota1
 come from their **extracted layouts** in every bench (the netlists
 signoff simulated, e.g. build/signoff/mimbit/spec/int1/tt/cells.spice,
@@ -48,8 +54,11 @@ hold the layout's devices and wiring capacitances; signoff's table for
 the models configuration labels every row "on the schematic"); every
 other block is the **schematic** (kit transistors with junction areas from
 their subcircuits, estimated wire loads with `cparasitic`); in `mod` the
-sequencer is co-simulated from its synthesised netlist. The model is not
-built yet.
+sequencer is co-simulated from its synthesised netlist. SNDR comes from
+the **model** (`model/`), whose parameters come from block runs at the
+same corner and sample that the model bench makes itself
+(model/blocks.py: the OTA decks' gain against swing, int1's settling, the
+noise terms, the offsets, the capacitor ratios).
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
 ff_hot (ff, 1.32 V, 105 C, bcs passives). The five crossings the ranges
 also allow: docs/crossings.md.
@@ -59,11 +68,16 @@ also allow: docs/crossings.md.
 | 1 ota1 DC gain (least over +-0.34 V) | >= 60 dB | 73.53 | 63.77 | 72.39 | ota1 | extraction |
 | 2 int1 settling error at 175 ns | <= 0.05 % | 0.00019 | 0.0013 | 0.00048 | int1 | extraction |
 | 3 input noise 100 Hz-10 kHz (estimate) | <= 25 uVrms | 22.22 | 22.10 | 23.77 | noise | ota1 extracted |
-| 4 SNDR, -6 dBFS (model) | >= 74 dB | not built | | | model | |
+| 4 SNDR, -6 dBFS 1 kHz (model; mean of 3 noise seeds, 2^19 points) | >= 74 dB | 76.50 | 76.54 | 76.15 | model | model fed by block runs |
+| 4 SNDR over 6 mismatch samples at tt (model) | >= 74 dB | 76.51-76.75 | | | model | model fed by block runs |
+| stretch: SNDR 80 dB / SFDR 85 dBc, -6 dBFS (model) | >= 80 dB / >= 85 dBc | 76.50 / 88.65 | 76.54 / 88.01 | 76.15 / 88.75 | model | model; SNDR stretch missed |
 | 5 wake-up, PD release to first bit after READY | <= 20 us | 10.31 / 11.24 | 10.31 / 11.24 | 10.31 / 11.24 | wake | int1 extracted |
 | 6 power-down VDDA current (after 1 ms) | <= 2 uA | 0.0026 | 0.00052 | 0.146 | wake | int1 extracted |
 | 7 active current VDDA + VDDD | <= 0.6 mA (tt) | 0.135 | 0.087 | 0.210 | wake | int1 extracted |
 | conversion +-0.25 V, worse error | <= 0.5 % FS (tt), 1 % FS | 0.0217 | 0.0217 | 0.0000 | mod | int1 extracted |
+| model against transistors, +0.25 V | <= 0.5 % FS | 0.0217 | 0.0434 | 0.0217 | mod | model vs transistors, int1 extracted |
+| sequencer: bench failures / unknown outputs after reset (Icarus, RTL and netlist) | 0 / 0 | 0 / 0 | | | seq | RTL, synthesised netlist |
+| sequencer flow: setup slack (slow) / hold slack (fast), 5 % derate / violations / routed = co-simulated netlist | >= 0 ns / >= 0 ns / 0 / 1 | 96.75 / 0.125 / 0 / 1 | | | flow | routed layout (stock OpenROAD flow) |
 | ota1 phase margin / CMFB phase margin | >= 60 / 45 deg | 82.2 / 87.8 | 85.1 / 87.7 | 76.0 / 88.0 | ota1 | extraction |
 | ota2 phase margin / CMFB phase margin | >= 60 / 45 deg | 85.7 / 85.0 | 87.2 / 85.3 | 82.9 / 84.7 | ota2 | schematic |
 | bias start-up (1 us, 1 ms ramps, PD release; worst) | <= 10 us | 1.58 | 1.60 | 1.62 | bias | schematic |
@@ -71,7 +85,7 @@ also allow: docs/crossings.md.
 | lowest floating or summing node, worst steps (RV1, own row) | >= 0 mV | 165 | 92 | 235 | int1 | extraction |
 | comparator: wrong decisions / held-bit errors / resolve / move through reset (RV2, own rows) | 0 / 0 / <= 20 ns / <= 150 mV | 0 / 0 / 0.62 / 23.7 | 0 / 0 / 1.63 / 19.7 | 0 / 0 / 0.44 / 26.9 | cmp | schematic |
 | clkgen: non-overlap / dp held through a late flip (RV2, own rows) | >= 2 ns / <= 100 mV | 3.68 / 5.6 | 4.35 / 4.0 | 3.73 / 6.9 | clkgen | int1 extracted |
-| mismatch, 3 sigma of 10 samples at tt: ota1 offset / comparator offset / Cs1/Ci1 (own rows) | 10 mV / 50 mV / 1 % | 4.0 / 21.3 / 0.14 | | | ota1off, cmpoff, capratio | ota1 extracted; schematic |
+| mismatch, 3 sigma of 10 samples at tt: ota1 offset / comparator offset / Cs1/Ci1 / int2's ratios (own rows) | 10 mV / 50 mV / 1 % / 1 % | 4.0 / 21.3 / 0.14 / 0.41 | | | ota1off, cmpoff, capratio | ota1 extracted; schematic |
 
 Drawn blocks (`signoff run signoff/int1.toml`, `ota1.toml`, same CI):
 int1 182.00 x 188.99 um = 34,395 um2, 1,447 fF of extracted wiring; ota1
@@ -81,9 +95,14 @@ int1 182.00 x 188.99 um = 34,395 um2, 1,447 fF of extracted wiring; ota1
 9.5 um (limit 20 um), the least space beside a wide line 0.66 um on Metal1
 and 0.64 um on Metal5 (limits 0.22 and 0.24 um; 0.6 um where width and
 run pass 10 um), no wide line on Metal2 to Metal4 or TopMetal2 (ota1 the
-same, 0.65 um on Metal5). Planted faults, each caught: `int1_sump_to_inp`
-(layout, by LVS of int1) and `clkgen_latch_on_clk` (circuit, by the row
-`clkgen_dac_held`: dp at 1.2 V).
+same, 0.65 um on Metal5). Planted faults, each a patch applied to a copy
+and each caught in that CI: `int1_sump_to_inp` (layout, by LVS of int1),
+`clkgen_latch_on_clk` (circuit, by the row `clkgen_dac_held`: dp at
+1.2 V), `sc2_ci2p_unit_missing` (circuit: one unit of int2's Ci2p left
+out, which moves the model's b2 and c2; caught by the row
+`int2_ratio_mismatch` of the short capratio bench) and
+`seq_count_to_n_wake` (logic: READY one clock late; caught by the
+sequencer's bench, `seq_bench`).
 
 ![Conversion at tt](docs/conversion_tt.png)
 
@@ -100,8 +119,18 @@ the clock running, and with the clock stopped before PD rose and restarted
 is within 1% of its final value, the integrators are out of reset and
 their summing nodes sit at vcmi within 10 mV (design review DR7, DR10;
 `make dr10` with N_WAKE = 4 still gives no wake-up time). ota2's gain (no
-row of its own) is 68.3, 54.6 and 70.2 dB (same CI, schematic). The model's rows, the sequencer's bench and
-flow, and the parts not built yet stand in `signoff/pending`.
+row of its own) is 68.3, 54.6 and 70.2 dB (same CI, schematic).
+
+The model (`model/`; docs/datasheet.md has its parameters and what it
+leaves out) reads like its equations: `y1 += a1 (u - v VR)`, `y2 += b2 y1 -
+c2 v VR`, `v = sign(y2 + offset)`, each integrator leaky with its OTA's
+measured gain at the present output, incomplete settling, seeded kT/C and
+OTA noise, offsets and measured capacitor ratios. Against the transistors
+on +0.25 V it agrees within 0.0217-0.0434 % FS. Its DC sweep (design
+review RV4, `make range`, docs/range.md) gives the usable DC range:
++-0.37 V (the second integrator's output leaves the swing over which the
+OTAs' gain is measured beyond about +-0.385 V); offset (untrimmed) 3 sigma
+3.8 mV over 6 mismatch samples; gain error -0.010 to -0.027 %.
 
 ### Simulation time (design review DR3, RV5)
 
@@ -115,21 +144,24 @@ attempt, and `wake` steps up to 2 us through its 1 ms of power-down
 (docs/failures.md has every attempt). On the schematic, one at a time with
 two others: a conversion 9.8-10.0 min, a wake run 8.2-8.6 min (26-27 and
 13 min before). With int1 extracted, alone at tt: 13.9 min and 9.5 min.
-In the CI run above (nine long runs at once on 8 cores): conversions 16.4
-to 18.3 min at their first attempt, wake runs 13.7-13.9 min; the +0.25 V
-conversion stopped with "timestep too small" in its first attempt at tt
-(28.1 us) and ss_cold (78.9 us) and ran in its second (25.5 min in all at
-ss_cold). Not met: a conversion within 8 min, a wake run within 5 min, no
-second attempt, and CI within 110 core-minutes (signoff/pending,
-conversion-time, conversion-second-attempt).
-The whole of CI: 1,687 s (28.1 min for `make test`) on this machine's
-8 cores, **144.3 core-minutes** (the processor time of everything `make
-test` ran, printed by `.ci/run`); on 2 cores that is about 75 min of the
-120 min CI is given. CI on a clean clone of 071115e (two cleanups after
-7f3f0e6: the comparator-offset search gives no value at its bound, and
-the attempt lists move into the benches) gave the same figures, the same
-second attempts, 1,716 s and 149.5 core-minutes. Before: 28 min and 182
-core-minutes (2d12882).
+In the CI run above (the long runs at once with the model's runs on 8
+cores): conversions 19.7-21.1 min at their first attempt, wake runs
+17.2-17.5 min; the +0.25 V conversion stopped with "timestep too small"
+in its first attempt at tt (28.1 us) and ss_cold (78.9 us), as in the
+CI before, and ran in its second (29.0 min in all at ss_cold). Not met: a
+conversion within 8 min, a wake run within 5 min, no second attempt, and
+CI within 110 core-minutes (signoff/pending, conversion-time,
+conversion-second-attempt).
+The whole of CI: 2,037 s (33.9 min for `make test`) on this machine's
+8 cores, **183.7 core-minutes** (the processor time of everything `make
+test` ran, printed by `.ci/run`); on 2 cores that is about 92 min of the
+120 min CI is given, plus start-up. What this step added (149.5
+core-minutes in the CI of 071115e before it): the model bench, nine runs
+(three corners, six mismatch samples) of 1.7-2.0 min each with two
+block decks at once; mod's own block runs for the comparison (about 1.6
+min at each corner); the sequencer's flow (3.6 min on 2 cores) and bench
+(seconds); the capacitor-ratio bench's int2 part (seconds). Before: 28 min
+and 182 core-minutes (2d12882), 28.1 min and 144.3 core-minutes (7f3f0e6).
 
 ## Set-up
 
@@ -195,6 +227,6 @@ review DR10).
 | `layout/` | the gdstk scripts that draw ota1 and int1 (sc1 and the assembly), the kit's layers and PCells, the layout-rule script |
 | `signoff/` | the sign-off configurations (`mimbit` of kind models; `ota1`, `int1` of kind analog), the locked limits (copies), the pending list; `crossings/` and `range/` the configurations of the recorded runs |
 | `tests/` | pytest tests of the measurement, layout and generator code; `tests/cases/` their inputs; `tests/faults/` the planted faults (patches) |
-| `docs/` | interfaces, design review table, design failures, the crossings |
+| `docs/` | the datasheet, interfaces, design review table, design failures, the crossings, the model's range (`range.md`) and the plots (`model/` by tools/plot_model.py) |
 | `doc/` | the second design review |
 | `tools/` | the netlister for the sequencer, the generators of the block diagram and the plots |
