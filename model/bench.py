@@ -7,7 +7,11 @@ each corner and each mismatch sample it
    corner's (and sample's) models from $SIGNOFF_HEADER and the blocks from
    $SIGNOFF_NETLIST (ota1 and int1 from their extraction), and reads the
    integrators' capacitors from that netlist;
-2. prints each parameter it takes from them (model/blocks.parameters);
+2. prints each parameter it takes from them: every field of loop.Params
+   (the OTAs' gain tables as gain1_db_at_<|output| in mV>mv and
+   gain2_db_at_...) and,
+   beside them, the same in the units of the block figures
+   (model/blocks.parameters);
 3. runs the loop (model/loop.py) on a -6 dBFS sine at the coherent bin
    nearest 1 kHz, N_RECORD samples, for each noise seed of SEEDS, and prints
 
@@ -22,6 +26,8 @@ Exits non-zero, printing no sndr_db, when a block run fails or a figure is
 missing, garbled or out of range.
 """
 
+import dataclasses
+import math
 import os
 import statistics
 import sys
@@ -58,6 +64,18 @@ def corner_params(folder, header, netlist, temp_c, jobs=2):
     return loop.Params(**fields), shown
 
 
+def parameter_lines(params):
+    """'name = number' lines of every field of the loop's parameters."""
+    lines = []
+    for field in dataclasses.fields(params):
+        value = getattr(params, field.name)
+        if field.name in ("gain1", "gain2"):
+            lines += [f"{field.name}_db_at_{round(out * 1000)}mv = {20 * math.log10(gain):.4f}" for out, gain in value]
+        else:
+            lines.append(f"{field.name} = {value:.6g}")
+    return lines
+
+
 def tone_figures(params, seeds=SEEDS):
     """SNDR and SFDR of the -6 dBFS tone for each noise seed."""
     u = spectrum.sine(params, AMPLITUDE_V, spectrum.N_RECORD, F_TONE)
@@ -76,8 +94,12 @@ def main():
     folder, header, netlist, temp_c = environment()
     params, shown = corner_params(folder, header, netlist, temp_c)
     print(f"model: block runs took {(time.monotonic() - start) / 60:.1f} min")
+    for line in parameter_lines(params):
+        print(line)
+    printed = {field.name for field in dataclasses.fields(params)}
     for name, value in shown.items():
-        print(f"{name} = {value:.6g}")
+        if name not in printed:
+            print(f"{name} = {value:.6g}")
     sndr, sfdr = tone_figures(params)
     print(f"record_samples = {spectrum.N_RECORD}")
     print(f"seeds = {len(SEEDS)}")
