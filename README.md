@@ -162,6 +162,10 @@ block decks at once; mod's own block runs for the comparison (about 1.6
 min at each corner); the sequencer's flow (3.6 min on 2 cores) and bench
 (seconds); the capacitor-ratio bench's int2 part (seconds). Before: 28 min
 and 182 core-minutes (2d12882), 28.1 min and 144.3 core-minutes (7f3f0e6).
+CI on a clean clone of 1eb3dfd (the model bench also prints every field
+of its parameters) gave the same figures in every row (values.csv
+compared), the same second attempts, 2,027 s, 33.8 min and 182.4
+core-minutes.
 
 ## Set-up
 
