@@ -159,7 +159,7 @@ def flat_probes(lines, cells_text):
     return [line if line.lstrip().startswith("*") else probe.sub(rename, line) for line in lines]
 
 
-def parse_figures(text, what):
+def parse_figures(text):
     """'name = number' lines (ngspice's print and echo, a post script's
     output): the last value of each name."""
     figures = {}
@@ -219,13 +219,13 @@ def run_block(name, folder, header, netlist, env=None, root=ROOT):
     errors = ERROR.findall(text)
     if code or errors:
         raise BlockError(f"{name}: ngspice failed (exit {code}): {errors[0].strip() if errors else 'see ' + str(where / 'run.log')}")
-    figures = parse_figures(text, name)
+    figures = parse_figures(text)
     if post:
         done = subprocess.run(["python3", str(Path(root) / post), str(where)], cwd=root, capture_output=True, text=True, env=env)
         (where / "post.log").write_text(done.stdout + done.stderr)
         if done.returncode:
             raise BlockError(f"{name}: {post} failed: {(done.stderr or done.stdout).strip()[-300:]}")
-        figures.update(parse_figures(done.stdout, name))
+        figures.update(parse_figures(done.stdout))
     missing = [figure for figure in needed if figure not in figures]
     if missing:
         raise BlockError(f"{name}: no {', '.join(missing)} in {where / 'run.log'}")

@@ -154,24 +154,40 @@ def liberty():
 
 
 ENV = {**os.environ, "TMPDIR": "/tmp"}
+# the synthesised form: the two-flip-flop synchroniser that the
+# co-simulation's tests use too
+SYNTH = CASES / "seq_sync.v"
+
+
+def early_ready(tmp_path):
+    """flow_equiv_routed.v with READY taken from the synchroniser's first
+    flip-flop: it rises one clock edge early (a sequential difference: the
+    outputs agree until the first rising edge after PD falls)."""
+    routed = (CASES / "flow_equiv_routed.v").read_text()
+    wrong = routed.replace("sg13g2_buf_1 output2 (.A(\\sync[1] ),", "sg13g2_buf_1 output2 (.A(\\sync[0] ),")
+    assert wrong != routed
+    path = tmp_path / "early_ready.v"
+    path.write_text(wrong)
+    return path
 
 
 def test_routed_form_proved_equal(tmp_path):
     # other names, buffers, a NAND with a tie cell for an inverter, fill,
     # decap and antenna cells: the same function
-    assert flow.prove_equal(CASES / "flow_equiv_synth.v", CASES / "flow_equiv_routed.v", liberty(), tmp_path, ENV) == 1
+    assert flow.prove_equal(SYNTH, CASES / "flow_equiv_routed.v", liberty(), tmp_path, ENV) == 1
 
 
 def test_sequential_difference_found(tmp_path):
     # READY one clock edge early: equal outputs until the first edge
-    assert flow.prove_equal(CASES / "flow_equiv_synth.v", CASES / "flow_equiv_wrong.v", liberty(), tmp_path, ENV) == 0
-    assert flow.prove_equal(CASES / "flow_equiv_wrong.v", CASES / "flow_equiv_synth.v", liberty(), tmp_path, ENV) == 0
+    wrong = early_ready(tmp_path)
+    assert flow.prove_equal(SYNTH, wrong, liberty(), tmp_path, ENV) == 0
+    assert flow.prove_equal(wrong, SYNTH, liberty(), tmp_path, ENV) == 0
 
 
 def test_unknown_cell_or_missing_netlist_fails(tmp_path):
     text = (CASES / "flow_equiv_routed.v").read_text().replace("sg13g2_nand2_1", "sg13g2_nand2_9")
     (tmp_path / "bad.v").write_text(text)
     with pytest.raises(flow.FlowError, match="yosys"):
-        flow.prove_equal(CASES / "flow_equiv_synth.v", tmp_path / "bad.v", liberty(), tmp_path, ENV)
+        flow.prove_equal(SYNTH, tmp_path / "bad.v", liberty(), tmp_path, ENV)
     with pytest.raises(flow.FlowError, match="yosys"):
-        flow.prove_equal(CASES / "flow_equiv_synth.v", tmp_path / "none.v", liberty(), tmp_path, ENV)
+        flow.prove_equal(SYNTH, tmp_path / "none.v", liberty(), tmp_path, ENV)

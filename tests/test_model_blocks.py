@@ -99,7 +99,7 @@ def test_cap_density_from_header(tmp_path):
 
 def test_parse_figures_last_value_and_text_skipped():
     text = "gain_db = 7.0e+01\nnote = text\ngain_db = 73.5\r  offset_mv = -2.5\n"
-    assert blocks.parse_figures(text, "x") == {"gain_db": 73.5, "offset_mv": -2.5}
+    assert blocks.parse_figures(text) == {"gain_db": 73.5, "offset_mv": -2.5}
 
 
 def test_parse_curve_sorted_and_signed():

@@ -15,6 +15,7 @@ its record, fewer than two samples or a garbled record is an error.
 import json
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -60,8 +61,7 @@ def spread(values):
     """(mean, sample standard deviation, mean - 3 sigma, mean + 3 sigma)."""
     if len(values) < 2:
         raise RangeError(f"a spread needs at least 2 samples, got {len(values)}")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    mean, sigma = statistics.mean(values), statistics.stdev(values)
     return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
 
 

@@ -1,5 +1,5 @@
 // Test input for tests/test_flow.py, written by hand in the form of the
-// flow's 6_final.v: the synchroniser of flow_equiv_synth.v with other
+// flow's 6_final.v: the synchroniser of seq_sync.v with other
 // names, a clock buffer, output buffers, rst_int from a NAND with a tie
 // cell, and the physical-only cells of a routed block (fill, decap,
 // antenna diode).

@@ -1,4 +1,4 @@
-// Test input for tests/test_seqcosim.py, written by hand in the form that
+// Test input for tests/test_seqcosim.py and tests/test_flow.py, written by hand in the form that
 // Yosys writes build/seq/seq_syn.v: a two-flip-flop synchroniser of the PD
 // release on the kit's cells, READY = the second flip-flop, rst_int its
 // complement. READY rises at the second rising clk edge after PD falls.

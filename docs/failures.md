@@ -468,6 +468,11 @@ never printed (fixed, tests/test_wake.py).
 - **The model's gain table refused the OTA decks' signed sweep.** The loop
   takes each OTA's gain against |output|; the decks print both signs.
   Fix: model/blocks.fold averages the two sides' gains at each |y|.
+- **The OTA decks' gain lines voided the run.** `echo "... $&cme[m]"`
+  stopped ngspice ("&cme[m]: no such variable": `$&` takes a vector's
+  name, not an indexed element), at every `at` point of the ota1 rows.
+  Fix: the element copied to a scalar first (`let cm_mv = cme[m]`); the
+  rows' figures were the same as before (ota1 at tt 73.525 dB).
 - **int1's probes named the schematic's nets.** Run by the model's own
   command, benches/int1.sp's `v(xdut.xsc.tp)` found no vector in the drawn
   int1's flat extraction (signoff renames such probes for its own decks).
