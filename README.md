@@ -166,6 +166,11 @@ CI on a clean clone of 1eb3dfd (the model bench also prints every field
 of its parameters) gave the same figures in every row (values.csv
 compared), the same second attempts, 2,027 s, 33.8 min and 182.4
 core-minutes.
+The last CI, on a clean clone of 88d8ffb (tests tidied after a review of
+the change: two copied test netlists made from others), gave the same
+figures in every row again, the same second attempts, SIGNOFF PASS on all
+three configurations, 1,934 s, 32.2 min and **174.3 core-minutes** (about
+87 min on 2 cores).
 
 ## Set-up
 
