@@ -81,7 +81,7 @@ also allow: docs/crossings.md.
 | ota1 phase margin / CMFB phase margin | >= 60 / 45 deg | 82.2 / 87.8 | 85.1 / 87.7 | 76.0 / 88.0 | ota1 | extraction |
 | ota2 phase margin / CMFB phase margin | >= 60 / 45 deg | 85.7 / 85.0 | 87.2 / 85.3 | 82.9 / 84.7 | ota2 | schematic |
 | bias start-up (1 us, 1 ms ramps, PD release; worst) | <= 10 us | 1.58 | 1.60 | 1.62 | bias | schematic |
-| ota1 gain at the crossings ss/105 C/1.08 V and ff/105 C/1.08 V (own rows) | >= 60 dB | | 62.73 | 61.76 | ota1 | extraction |
+| ota1 gain at the crossings ss/105 C/1.08 V and ff/105 C/1.08 V (own rows; output common mode held at VCM by the bench; below 60 dB at ff/105 C/1.08 V with ota1's own CMFB) | >= 60 dB | | 62.73 | 61.76 | ota1 | extraction |
 | lowest floating or summing node, worst steps (RV1, own row) | >= 0 mV | 165 | 92 | 235 | int1 | extraction |
 | comparator: wrong decisions / held-bit errors / resolve / move through reset (RV2, own rows) | 0 / 0 / <= 20 ns / <= 150 mV | 0 / 0 / 0.62 / 23.7 | 0 / 0 / 1.63 / 19.7 | 0 / 0 / 0.44 / 26.9 | cmp | schematic |
 | clkgen: non-overlap / dp held through a late flip (RV2, own rows) | >= 2 ns / <= 100 mV | 3.68 / 5.6 | 4.35 / 4.0 | 3.73 / 6.9 | clkgen | int1 extracted |

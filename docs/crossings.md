@@ -27,7 +27,7 @@ is in the notes below.
 |---|---|---|---|---|---|---|
 | int1: settle_pct (%) | row 2: <= 0.05 | 0.000088 | 0.00036 | 0.00015 | 0.00034 | 0.00036 |
 | int1: node_min_mv (RV1) | project: >= 0 | 119 | 223 | 145 | 132 | 207 |
-| ota1: gain_db (least over +-0.34 V) | row 1: >= 60 | 62.73 | 77.99 | 61.77 | 63.43 | 72.41 |
+| ota1: gain_db (least over +-0.34 V, output common mode held at VCM by the bench) | row 1: >= 60 | 62.73 | 77.99 | 61.77 | 63.43 | 72.41 |
 | ota1: pm_deg / cm_pm_deg | >= 60 / 45 | 82.5 / 87.7 | 81.3 / 88.1 | 78.1 / 88.2 | 83.5 / 88.5 | 79.4 / 87.5 |
 | ota2: gain_db (no row) | | 53.3 | 73.2 | 55.9 | 49.3 | 70.7 |
 | ota2: pm_deg / cm_pm_deg | >= 60 / 45 | 85.9 / 84.1 | 85.3 / 85.9 | 83.6 / 85.7 | 86.5 / 89.8 | 84.7 / 83.6 |
@@ -54,9 +54,13 @@ is in the notes below.
   PMOS at the cascodes' L and about 18 times their current density (Xmpcb;
   W of 0.8, 1.0 and 1.2 um tried, build/me/wsw: least gain 59.7, 61.8 and
   60.9 dB over the corners and crossings), so the top sources' headroom
-  tracks their saturation voltage. The least gain is now 61.77 dB
-  (ff_hot_lo). Not kept as a row of its own: a row at a crossing would run
-  the bench again in every CI run; this table and `make crossings` hold it.
+  tracks their saturation voltage. With the output common mode held at
+  VCM by the bench the least gain is 61.77 dB (ff_hot_lo). ota1's own CMFB
+  leaves the output common mode above VCM there, and the least gain over
+  +-0.34 V then falls below 60 dB; the gain at zero output, row 1's DC
+  gain, stays above 60 dB. Not kept as a row of its own: a row at a
+  crossing would run the bench again in every CI run; this table and
+  `make crossings` hold it.
 - **The noise estimate, row 3, at ss_hot_lo: 25.14 uVrms** (26.20 in the
   first run; 25.11 at ff_hot_lo then, 24.52 now). Not mended; listed in
   signoff/pending (`crossing-noise`). Its largest term is ota1's flicker

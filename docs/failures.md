@@ -345,7 +345,8 @@ so that the top sources' drain-source voltage tracks their saturation
 voltage over process and temperature; W of 0.8, 1.0 and 1.2 um tried
 (build/me/wsw): least gain over the corners and crossings 59.7, 61.8 and
 60.9 dB; 1.0 um kept. Now 61.8 dB at the lowest crossing (ff, 105 C,
-1.08 V), kept as rows of the configuration with `at`.
+1.08 V) with the output common mode held at VCM by the bench, kept as rows
+of the configuration with `at`.
 The noise: ota1's flicker noise (18-21 uVrms of it), over its budget since
 the sizing (sizing/fom.py prints 16.6 uVrms at tt against 8). With the new
 cascode bias it fell to 25.14 uVrms at ss, 105 C, 1.08 V (24.5 at ff,
