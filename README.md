@@ -44,7 +44,8 @@ every corner, the three planted faults of its configuration caught; the
 stretch row SNDR >= 80 dB is printed as missed and gates nothing).
 `signoff/pending` still lists what the project's own runs found unmet
 (simulation time, a second attempt, the noise at one crossing, the plates
-at power-up) and the missing power-on reset. The datasheet
+at power-up), ota1's least gain over the swing with its own CMFB at one
+crossing (no project run yet) and the missing power-on reset. The datasheet
 (docs/datasheet.md) gives every figure with its limit, worst corner,
 margin and source.
 Sources: the first integrator int1 (ota1, sc1 and their wiring) and ota1
@@ -171,6 +172,14 @@ the change: two copied test netlists made from others), gave the same
 figures in every row again, the same second attempts, SIGNOFF PASS on all
 three configurations, 1,934 s, 32.2 min and **174.3 core-minutes** (about
 87 min on 2 cores).
+CI on a clean clone of e4eab13 ran on a host where ngspice took about 1.9
+times as long: conversions 39-41 min, wake runs 31.7-32.8 min, 52.5 min
+and **322.8 core-minutes** (about 160 min on 2 cores, over the 120 CI is
+given). Every figure that came out equals the rows above, but the ss_cold
+conversion did not finish inside `mod`'s then 45-min time-out (its first
+attempt took 34 min to its stop), so `conversion` and `model_agreement`
+failed. The time-outs of `mod` and `wake` are now 90 min, a guard against
+a hung run (docs/failures.md).
 
 ## Set-up
 

@@ -58,9 +58,11 @@ is in the notes below.
   VCM by the bench the least gain is 61.77 dB (ff_hot_lo). ota1's own CMFB
   leaves the output common mode above VCM there, and the least gain over
   +-0.34 V then falls below 60 dB; the gain at zero output, row 1's DC
-  gain, stays above 60 dB. Not kept as a row of its own: a row at a
-  crossing would run the bench again in every CI run; this table and
-  `make crossings` hold it.
+  gain, stays above 60 dB. Two rows of signoff/mimbit.toml run the ota1
+  bench at crossings in every CI run, with the same bench and condition:
+  ota1_dc_gain_ss_hot (ss, 1.08 V, 105 C, wcs passives) and
+  ota1_dc_gain_ff_low_supply (ff_hot_lo). The least gain with ota1's own
+  CMFB has no project run yet (signoff/pending, ota1-gain-own-cmfb).
 - **The noise estimate, row 3, at ss_hot_lo: 25.14 uVrms** (26.20 in the
   first run; 25.11 at ff_hot_lo then, 24.52 now). Not mended; listed in
   signoff/pending (`crossing-noise`). Its largest term is ota1's flicker

@@ -408,6 +408,18 @@ Also found: wake.py read figures with a lower-case exponent only, so
 bias_err1_pct and two others, which ngspice writes with a capital E, were
 never printed (fixed, tests/test_wake.py).
 
+## CI ran out of the `mod` bench's time-out on a slower host
+CI on a clean clone of e4eab13 failed: at ss_cold the `mod` command had not
+finished inside its `minutes = 45`, so `conversion` and `model_agreement`
+gave no value. Cause: that host ran ngspice about 1.9 times slower than
+the CIs before (conversions 39-41 min against 19.7-21.1, wake runs
+31.7-32.8 min against 17.2-17.5, 322.8 core-minutes against 174.3); the
+ss_cold +0.25 V conversion's first attempt took 34 min to its stop at
+78.9 us (conversion-second-attempt), which left its second attempt 11
+min. Fix: `minutes = 90` for `mod` and `wake` (signoff/mimbit.toml), a
+guard against a hung run that no run decides by; the attempts stay
+counted, three, and the cost stays open (conversion-time).
+
 ## Layout: failures met while drawing ota1 and int1
 
 - ota1's first DRC: 18 pSD.b, 3 M2.d and 8 M4.c1 errors: each PMOS PCell
