@@ -174,12 +174,18 @@ three configurations, 1,934 s, 32.2 min and **174.3 core-minutes** (about
 87 min on 2 cores).
 CI on a clean clone of e4eab13 ran on a host where ngspice took about 1.9
 times as long: conversions 39-41 min, wake runs 31.7-32.8 min, 52.5 min
-and **322.8 core-minutes** (about 160 min on 2 cores, over the 120 CI is
-given). Every figure that came out equals the rows above, but the ss_cold
-conversion did not finish inside `mod`'s then 45-min time-out (its first
-attempt took 34 min to its stop), so `conversion` and `model_agreement`
-failed. The time-outs of `mod` and `wake` are now 90 min, a guard against
-a hung run (docs/failures.md).
+and 322.8 core-minutes. Every figure that came out equals the rows above,
+but the ss_cold conversion did not finish inside `mod`'s then 45-min
+time-out (its first attempt took 34 min to its stop), so `conversion` and
+`model_agreement` failed. The time-outs of `mod` and `wake` are now 90
+min, a guard against a hung run (docs/failures.md).
+The last CI, on a clean clone of 2579a1a (those time-outs) on the same
+kind of host: SIGNOFF PASS on all three configurations, the same figures
+in every row (values.csv read), the same second attempts; conversions
+35.0-36.7 min, the ss_cold +0.25 V one 46.3 min through its second
+attempt (31 min to the first one's stop), wake runs 30.0-30.4 min; 3,238
+s, 53.9 min for `make test` and **313.6 core-minutes** (about 157 min on
+2 cores, over the 120 CI is given: signoff/pending, conversion-time).
 
 ## Set-up
 

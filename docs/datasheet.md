@@ -13,8 +13,10 @@ loads), or **extraction** (the drawn first integrator int1 and its OTA
 ota1, from their extracted layout, inside otherwise schematic benches), and
 the run that made it. Unless a line says otherwise the run is CI on a clean
 clone of commit 8591fbf (`.ci/run`, 2026-12-26; `signoff run
-signoff/mimbit.toml`, run folder build/signoff/mimbit of that clone). CI on clean clones of 1eb3dfd (the model's printed parameters added)
-and 88d8ffb (tests tidied) gave the same figures in every row.
+signoff/mimbit.toml`, run folder build/signoff/mimbit of that clone).
+CI on clean clones of 1eb3dfd (the model's printed parameters added),
+88d8ffb (tests tidied) and 2579a1a (longer time-outs for the long
+benches) gave the same figures in every row.
 Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
 passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the five crossings
 of the ranges are in docs/crossings.md.
